@@ -1,0 +1,83 @@
+Aalvo design review table
+=========================
+
+This document lists each finding of the plan's design review with its fix and the test or run that covers it.
+
+1 Findings of the plan review
+-----------------------------
+
+The design review of the channel plan worked concrete failing cases against the plan before any design work began.
+Its seven findings in section 1 and its note on the amplifiers in section 2 are the eight rows of Table 1.
+The plan (architecture) carries each fix in the section that the table names.
+
+So far the project has built only the first cells of the primitive library.
+These are the device rows, the guard rings and the mirror-array generator with the DAC array cell dac_array and its bench dac_ratio, signed off by ``signoff run signoff/primitives.toml``.
+The channel netlist, its layout, the calibration routine and the guard-ring check do not exist yet, and each is pending on the project's pending list.
+For nearly every row the covering test is therefore planned and not built yet, and the last column says what it waits for.
+No channel bench has been run for this table.
+
+Table 1 gives the findings in the order of the design review.
+
+.. list-table:: Table 1. Findings of the design review of the channel plan
+   :header-rows: 1
+   :widths: 4 22 11 25 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+     - State
+   * - 1
+     - The linearity bench solved DC operating points with the 100 nF electrode capacitor in series. The capacitor blocks all current at DC, so the E1 current and the LSB are zero at every code and corner.
+     - Blocks the rows dnl, inl, dnl_mc and inl_mc.
+     - The linearity bench loads E1 and E2 with 1 kOhm alone. Its full-scale current is compared once with the figure of the fullscale bench (architecture, section 3.3).
+     - The linearity bench on the schematic, and the single comparison of its full-scale current with the fullscale bench.
+     - Not built. The channel netlist does not exist yet.
+   * - 2
+     - At the five corners the untrimmed mismatch is only the polarity mirror's offset of +0.5 % to +0.8 %. Calibration stays under 2 % even with a trim unit of zero width, so the fault trim_unit_missized cannot fail a corner row.
+     - Blocks a fault that the specification names.
+     - The fault is held to the Monte Carlo row mismatch_mc. The locked rows trim_down and trim_up require at least 8 % of reach each way at every corner (architecture, section 4.3).
+     - The fault trim_unit_missized in ``signoff/stim_channel.toml``, which must fail the row mismatch_mc. The rows trim_down and trim_up of the calibrate bench.
+     - Not built. The channel netlist and the calibration routine do not exist yet.
+   * - 3
+     - The first trim law asked for MXP, MOP and the trim LSB in the ratio 1 to 9.04 to 0.06. As unit devices this needs 595 units in one centroid, or a ratio that is not an integer.
+     - Risk to area, matching and CI time.
+     - The trim step is 1/160 = 0.625 %. MXP is 16 units, MOP is 144 units and the trim groups are 1, 2, 4, 8 and 16 units. The array has 191 units and a trim range of -10.0 % to +9.4 % (architecture, section 3.1).
+     - The source mirror array at channel size, signed off in ``signoff/primitives.toml``.
+     - Partly served. The mirror-array generator exists. It accepts integer group ratios only and refuses groups that cannot share one centre. The source mirror array at channel size is not built yet and is planned for a later issue.
+   * - 4
+     - In Monte Carlo, MXN at 10/2 into MON at 100/2 with 9.6 uA gave 1.41 % to 1.46 % against the planned 0.7 %. Four standard deviations plus offsets then passed the old trim top of +9.0 %.
+     - Risk to the row mismatch_mc.
+     - MXN is drawn at 20/4 and MON at 200/4, for about 0.75 %. The total is about 1.2 %, and four standard deviations plus offsets come to about 5.7 %, inside the new range (architecture, section 4.3).
+     - The row mismatch_mc, and the untrimmed mismatch of the 40 Monte Carlo samples as printed by the calibrate bench. The plan (architecture, section 5) does not yet list the untrimmed mismatch among the routine's figures, so the routine must add it.
+     - Not built. The channel netlist and the calibration routine do not exist yet.
+   * - 5
+     - A transient of a 200-device stand-in took 3.5 s to 11.5 s at a 0.1 us step, and one operating point took 0.74 s with start-up. With the fault on the Monte Carlo row, the CI estimate came to about 69 minutes on 2 cores, past the 60-minute limit.
+     - Risk to the 60-minute limit.
+     - Each calibration search uses one ngspice process in pipe mode. The calibration pulse drops its shorting interval and lasts 210 us. Transients use a 1 us maximum step with the edges as breakpoints, and the linearity codes share one process. The revised estimate is 45 minutes (architecture, sections 5 and 10).
+     - The bench times that the CI log prints.
+     - Not built. The channel benches whose times the budget counts do not exist yet.
+   * - 6
+     - With a 10 nF electrode, E1 sits at -0.96 V after a full-scale cathodic phase. The n+ drains of SC and SS then inject electrons, and a p+ ring cannot collect them.
+     - Risk that no row of the specification covers.
+     - Every device with diffusion on E1 or E2 lies in a double ring. An NMOS has a p+ inner ring and an NWell outer ring, and a PMOS has the reverse. The guard-ring check requires both rings (architecture, sections 7 and 8).
+     - The guard-ring check, and the fault output_guard_removed, which must fail it.
+     - Not built. The guard-ring check and the channel layout do not exist yet.
+   * - 7
+     - At code 1 each half starts from zero current. The source edge loses about 1.3 % of the phase charge and the sink edge about 0.5 %, so about 0.8 % remains after the full-scale trim.
+     - Risk with no binding row.
+     - The stretch row mismatch_code1 measures it with the full-scale trim code. A keep-alive current in MXP and MXN between phases is the planned remedy once the binding rows are met (architecture, section 4.5).
+     - The stretch row mismatch_code1, from the figure mismatch_code1_pct of the calibrate bench.
+     - Not built. The channel netlist and the calibration routine do not exist yet.
+   * - 8
+     - In one trial run a simple five-transistor amplifier with an NMOS input could not pull the gate of MCP low enough. The plan names no amplifier topology, so no fault of the plan was shown (design review, section 2).
+     - Noted without a fault shown.
+     - No fix yet, because the amplifiers are not designed. Their output range over the cascode gate's range and their loop stability with the real cascode sizes are left to the design.
+     - A run of each amplifier's output range over its cascode gate's range, and a loop stability run with the real cascode sizes. The plan names no bench for these yet.
+     - Not built. The amplifiers and the channel netlist do not exist yet.
+
+2 Cases from a second review of the plan
+----------------------------------------
+
+The cases of this review are entered when the channel's benches are built.

@@ -1,0 +1,410 @@
+# ----------------------------------------------------------------------------
+# mirror_array.tcl    common-centroid mirror arrays with dummies
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+# Rows and slots per row that place every group about one centre. With an
+# odd group both counts are odd, so the centre slot exists and takes it.
+proc aalvo::array_shape {command total odd rows} {
+    set columns [expr {($total + $rows - 1) / $rows}]
+    if {$odd ne ""} {
+        if {$rows % 2 == 0} {
+            error "$command: option -rows is $rows; with the odd group $odd the rows must be odd"
+        }
+        if {$columns % 2 == 0} {
+            incr columns
+        }
+    }
+    if {($rows - 1) * $columns >= $total} {
+        error "$command: option -rows is $rows; $total units fill fewer rows, legal range 1 to [expr {max(1, ($total + $columns - 1) / $columns)}]"
+    }
+    return $columns
+}
+
+# Slot of each unit: a list of rows, each a list of group indexes, -1 for a
+# dummy. Slots pair through the centre; a pair always holds one group.
+proc aalvo::place_units {rows columns ratios odd_index} {
+    set slots [expr {$rows * $columns}]
+    set pairs {}
+    for {set index 0} {$index < $slots / 2} {incr index} {
+        set row [expr {$index / $columns}]
+        set column [expr {$index % $columns}]
+        set twin [expr {$slots - 1 - $index}]
+        set distance [expr {hypot($row - ($rows - 1) / 2.0, $column - ($columns - 1) / 2.0)}]
+        lappend pairs [list $index $twin $distance]
+    }
+
+    # Dummy pairs take the outermost slots
+    set needed {}
+    set count 0
+    foreach ratio $ratios {
+        lappend needed [expr {$ratio / 2}]
+        incr count [expr {$ratio / 2}]
+    }
+    set spare [expr {[llength $pairs] - $count}]
+    set outermost [lsort -real -decreasing -index 2 $pairs]
+    set dummies [lrange $outermost 0 [expr {$spare - 1}]]
+    set used [lsort -integer -index 0 [lrange $outermost $spare end]]
+
+    set place [lrepeat $slots -1]
+    if {$odd_index >= 0} {
+        lset place [expr {$slots / 2}] $odd_index
+    }
+
+    # Interleave groups over the remaining pairs by largest lag
+    set given [lrepeat [llength $ratios] 0]
+    foreach pair $used {
+        set best -1
+        set best_lag -1e9
+        foreach need $needed have $given index [lsearch -all $ratios *] {
+            if {$have >= $need} continue
+            set lag [expr {($have + 0.5) / $need}]
+            if {$best < 0 || $lag < $best_lag} {
+                set best $index
+                set best_lag $lag
+            }
+        }
+        lset given $best [expr {[lindex $given $best] + 1}]
+        lset place [lindex $pair 0] $best
+        lset place [lindex $pair 1] $best
+    }
+
+    set layout {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend layout [lrange $place [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+    }
+    return $layout
+}
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+# Left ends of wires and trunks, in nm from the diffusion's left edge.
+set aalvo::array_geometry {
+    bus_left       -1000
+    connector      -700
+    rail_via       -850
+    gate_contact   -320
+    trunk_first    -1500
+    trunk_pitch    420
+    track_pitch    420
+    track_first    910
+    island_gap     600
+}
+
+proc aalvo::array_value {name} {
+    variable array_geometry
+    return [dict get $array_geometry $name]
+}
+
+proc aalvo::trunk_x {index} {
+    return [expr {[array_value trunk_first] - $index * [array_value trunk_pitch]}]
+}
+
+# Horizontal Metal2 track from its trunk to the rightmost via on it.
+proc aalvo::track {trunk y right} {
+    set half [expr {[rule metal2_width] / 2}]
+    set x [trunk_x $trunk]
+    rect m2 [expr {$x - 150}] [expr {$y - $half}] [expr {$right + 150}] [expr {$y + $half}]
+    via 2 $x $y h v
+}
+
+# One row of mirror units between an end dummy at each side. Returns the
+# vias each trunk gets and the row's right edge.
+proc aalvo::mirror_row {type y0 finger_width length fingers slots trunk_of} {
+    set gates [expr {[llength $slots] * $fingers + 2}]
+    lassign [diffusion_row $type 0 $y0 $finger_width $length $gates] gate_x column_x right
+    set half [expr {[rule contact] / 2}]
+    set top [expr {$y0 + $finger_width}]
+
+    # Tracks of this row, lowest first
+    set present [lsort -integer -unique [lsearch -all -inline -not $slots -1]]
+    set track_y {}
+    set index 0
+    foreach group [concat gate $present] {
+        dict set track_y $group [expr {$top + [array_value track_first] + $index * [array_value track_pitch]}]
+        incr index
+    }
+
+    # Source and drain columns
+    set rightmost {}
+    foreach x $column_x column [lsearch -all $column_x *] {
+        set group -1
+        if {$column > 0 && $column < $gates && ($column - 1) % $fingers % 2} {
+            set group [lindex $slots [expr {($column - 1) / $fingers}]]
+        }
+        if {$group < 0} {
+            rect m1 [expr {$x - $half}] [expr {$y0 - 480}] [expr {$x + $half}] [expr {$y0 + 20}]
+            continue
+        }
+        set y [dict get $track_y $group]
+        rect m1 [expr {$x - $half}] [expr {$top - 20}] [expr {$x + $half}] $y
+        via 1 $x $y v h
+        dict set rightmost $group $x
+    }
+
+    # Gates up to the strap, dummies down to the rail
+    set last 0
+    foreach left $gate_x gate [lsearch -all $gate_x *] {
+        set slot [expr {($gate - 1) / $fingers}]
+        if {$gate == 0 || $gate == $gates - 1 || [lindex $slots $slot] < 0} {
+            rect poly $left [expr {$y0 - 480}] [expr {$left + $length}] [expr {$y0 - 180}]
+            poly_contact [expr {$left + $length / 2}] [expr {$y0 - 330}]
+        } else {
+            rect poly $left $top [expr {$left + $length}] [expr {$top + 660}]
+            set last [expr {$left + $length}]
+        }
+    }
+    set contact [array_value gate_contact]
+    rect poly -470 [expr {$top + 360}] $last [expr {$top + 660}]
+    poly_contact $contact [expr {$top + 510}]
+    set gate_y [dict get $track_y gate]
+    rect m1 [expr {$contact - 160}] [expr {$top + 660}] [expr {$contact + 160}] $gate_y
+    via 1 $contact $gate_y v h
+
+    # Rail bus and body tie
+    set left [array_value bus_left]
+    rect m1 $left [expr {$y0 - 480}] $right [expr {$y0 - 180}]
+    tie_strip $type $left $right [expr {$y0 - 740}]
+    rect m1 $left [expr {$y0 - 820}] [array_value connector] [expr {$y0 - 180}]
+    set rail_via [array_value rail_via]
+    via 1 $rail_via [expr {$y0 - 330}] h h
+
+    # Tracks to the trunks
+    track [dict get $trunk_of rail] [expr {$y0 - 330}] $rail_via
+    track [dict get $trunk_of gate] $gate_y $contact
+    foreach group $present {
+        track [dict get $trunk_of $group] [dict get $track_y $group] [dict get $rightmost $group]
+    }
+    set vias [list [dict get $trunk_of rail] [expr {$y0 - 330}] [dict get $trunk_of gate] $gate_y]
+    foreach group $present {
+        lappend vias [dict get $trunk_of $group] [dict get $track_y $group]
+    }
+    return [list $vias $right [expr {$gate_y + ([llength $present]) * [array_value track_pitch]}]]
+}
+
+# Cascode row: one diffusion island a group, sources down to the mirror
+# drains' tracks, drains up to the outputs' tracks.
+proc aalvo::cascode_row {type y0 finger_width length fingers ratios trunk_of} {
+    set half [expr {[rule contact] / 2}]
+    set top [expr {$y0 + $finger_width}]
+    set pitch [array_value track_pitch]
+    set cascode_y [expr {$top + 730}]
+    set vias {}
+    set x 0
+    set last 0
+    foreach ratio $ratios group [lsearch -all $ratios *] {
+        set gates [expr {$ratio * $fingers}]
+        lassign [diffusion_row $type $x $y0 $finger_width $length $gates] gate_x column_x right
+        set source_y [expr {$y0 - 400 - $group * $pitch}]
+        set drain_y [expr {$cascode_y + (1 + $group) * $pitch}]
+        foreach column_x_value $column_x column [lsearch -all $column_x *] {
+            set cx $column_x_value
+            if {$column % 2} {
+                rect m1 [expr {$cx - $half}] [expr {$top - 20}] [expr {$cx + $half}] $drain_y
+                via 1 $cx $drain_y v h
+                set drain_right $cx
+            } else {
+                rect m1 [expr {$cx - $half}] $source_y [expr {$cx + $half}] [expr {$y0 + 20}]
+                via 1 $cx $source_y v h
+                set source_right $cx
+            }
+        }
+        foreach left $gate_x {
+            rect poly $left $top [expr {$left + $length}] [expr {$top + 480}]
+            set last [expr {$left + $length}]
+        }
+        track [dict get $trunk_of mirror$group] $source_y $source_right
+        track [dict get $trunk_of output$group] $drain_y $drain_right
+        lappend vias [dict get $trunk_of mirror$group] $source_y [dict get $trunk_of output$group] $drain_y
+        set x [expr {$right + [array_value island_gap]}]
+    }
+
+    # Cascode gate strap and contact
+    set contact [array_value gate_contact]
+    rect poly -470 [expr {$top + 180}] $last [expr {$top + 480}]
+    poly_contact $contact [expr {$top + 330}]
+    rect m1 [expr {$contact - 160}] [expr {$top + 480}] [expr {$contact + 160}] $cascode_y
+    via 1 $contact $cascode_y v h
+    track [dict get $trunk_of cascode] $cascode_y $contact
+    lappend vias [dict get $trunk_of cascode] $cascode_y
+    set high [expr {$cascode_y + [llength $ratios] * $pitch}]
+    return [list $vias [expr {$x - [array_value island_gap]}] $high]
+}
+
+# ----------------------------------------------------------------------------
+# Generator
+# ----------------------------------------------------------------------------
+
+proc aalvo::mirror_array {name args} {
+    set command aalvo::mirror_array
+    set options [parse_options $command {
+        {type           choice:nmos|pmos -}
+        {width          length           -}
+        {length         length           -}
+        {fingers        count            2}
+        {ratios         list             -}
+        {names          list             {}}
+        {rows           count            0}
+        {cascode_length length           0}
+    } $args]
+    dict with options {}
+
+    # Unit and cascode sizes
+    check_count $command fingers $fingers 2 16
+    if {$fingers % 2} {
+        error "$command: option -fingers is $fingers; each unit needs an even count so its drains sit inside it, legal range 2 to 16"
+    }
+    set finger_width [expr {$width / double($fingers)}]
+    if {[catch {check_device $command $type $finger_width $length} sizes]} {
+        if {[string match "*-width*" $sizes]} {
+            set low [expr {[rule finger_width_min] * $fingers / 1000.0}]
+            set high [expr {[rule finger_width_max] * $fingers / 1000.0}]
+            error "$command: option -width is $width um over $fingers fingers; legal range $low to $high um, each finger on the [microns [rule grid]] um grid"
+        }
+        error $sizes
+    }
+    lassign $sizes wf length_nm
+    set cascode_nm 0
+    if {$cascode_length != 0} {
+        set cascode_nm [check_length $command cascode_length $cascode_length [rule ${type}_length_min] [rule length_max] " for $type, or 0 for none"]
+    }
+
+    # Groups
+    if {[llength $ratios] < 2 || [llength $ratios] > 8} {
+        error "$command: option -ratios is '$ratios'; give 2 to 8 groups"
+    }
+    set total 0
+    set odd {}
+    foreach ratio $ratios index [lsearch -all $ratios *] {
+        if {![string is integer -strict $ratio]} {
+            error "$command: option -ratios holds '$ratio', not a whole number"
+        }
+        check_count $command ratios $ratio 1 256
+        incr total $ratio
+        if {$ratio % 2} {
+            lappend odd $index
+        }
+    }
+    if {$total > 512} {
+        error "$command: option -ratios asks for $total units; legal range 2 to 512 units in all"
+    }
+    if {$names eq ""} {
+        set names [lmap ratio $ratios {string cat D [incr counter]}]
+    }
+    if {[llength $names] != [llength $ratios]} {
+        error "$command: option -names has [llength $names] names for [llength $ratios] groups"
+    }
+    set rail [layer $type body]
+    foreach port $names {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $port] || $port in [list G CAS $rail]} {
+            error "$command: option -names holds '$port'; a name starts with a letter and is not G, CAS or $rail"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$command: option -names holds a name twice: '$names'"
+    }
+    if {[llength $odd] > 1} {
+        set which [join [lmap index $odd {lindex $names $index}] " and "]
+        error "$command: groups $which have odd ratios and cannot all be placed about one centre; at most one group may be odd"
+    }
+    set odd_index [expr {$odd eq "" ? -1 : $odd}]
+    set odd_name [expr {$odd eq "" ? "" : [lindex $names $odd]}]
+
+    # Rows: the given count, or the least area within an aspect of four
+    set gate_pitch [expr {$length_nm + [gate_space]}]
+    if {$rows == 0} {
+        set best {}
+        for {set count 1} {$count <= $total} {incr count} {
+            if {[catch {array_shape $command $total $odd_name $count} columns]} continue
+            set across [expr {($columns * $fingers + 2) * $gate_pitch + 2000}]
+            set high [expr {$count * ($wf + 2060 + [array_value track_pitch] * min([llength $ratios], $columns))}]
+            set aspect [expr {max($across, $high) / double(min($across, $high))}]
+            set score [expr {$across * double($high) * ($aspect > 4 ? 100 * $aspect : 1)}]
+            if {$best eq "" || $score < [lindex $best 0]} {
+                set best [list $score $count]
+            }
+        }
+        set rows [lindex $best 1]
+    }
+    check_count $command rows $rows 1 $total
+    set columns [array_shape $command $total $odd_name $rows]
+    set layout [place_units $rows $columns $ratios $odd_index]
+    foreach slots $layout {
+        if {[lsearch -all -not $slots -1] eq ""} {
+            error "$command: option -rows is $rows; a row would hold dummies alone, use fewer rows"
+        }
+    }
+
+    # Trunks: rail, gate, the groups, then the cascode gate and outputs
+    set trunk_of [dict create rail 0 gate 1]
+    set trunk 2
+    foreach ratio $ratios group [lsearch -all $ratios *] {
+        dict set trunk_of $group $trunk
+        dict set trunk_of mirror$group $trunk
+        incr trunk
+    }
+    if {$cascode_nm} {
+        dict set trunk_of cascode $trunk
+        incr trunk
+        foreach ratio $ratios group [lsearch -all $ratios *] {
+            dict set trunk_of output$group $trunk
+            incr trunk
+        }
+    }
+
+    # Rows share one pitch so every unit sees the same neighbours
+    begin_cell $name
+    set tracks 0
+    foreach slots $layout {
+        set tracks [expr {max($tracks, [llength [lsort -unique [lsearch -all -inline -not $slots -1]]])}]
+    }
+    set row_pitch [expr {$wf + 2060 + [array_value track_pitch] * $tracks}]
+    set vias {}
+    set right 0
+    set high 0
+    foreach slots $layout row [lsearch -all $layout *] {
+        lassign [mirror_row $type [expr {$row * $row_pitch}] $wf $length_nm $fingers $slots $trunk_of] row_vias row_right high
+        lappend vias {*}$row_vias
+        set right [expr {max($right, $row_right)}]
+    }
+    set diffusion_top [expr {($rows - 1) * $row_pitch + $wf}]
+    if {$cascode_nm} {
+        set y0 [expr {$high + 730 + [array_value track_pitch] * [llength $ratios]}]
+        lassign [cascode_row $type $y0 $wf $cascode_nm $fingers $ratios $trunk_of] row_vias row_right high
+        lappend vias {*}$row_vias
+        set right [expr {max($right, $row_right)}]
+        set diffusion_top [expr {$y0 + $wf}]
+    }
+    well $type [array_value bus_left] -890 $right $diffusion_top
+
+    # Trunks from their lowest via to the top, with the pins
+    set top [expr {$high + 600}]
+    set lowest {}
+    foreach {index y} $vias {
+        if {![dict exists $lowest $index] || $y < [dict get $lowest $index]} {
+            dict set lowest $index $y
+        }
+    }
+    set port_of [dict create 0 $rail 1 G]
+    foreach port $names group [lsearch -all $names *] {
+        if {$cascode_nm} {
+            dict set port_of [dict get $trunk_of output$group] $port
+            dict set port_of [dict get $trunk_of cascode] CAS
+        } else {
+            dict set port_of [dict get $trunk_of $group] $port
+        }
+    }
+    dict for {index y} $lowest {
+        set x [trunk_x $index]
+        rect m3 [expr {$x - 100}] [expr {$y - 150}] [expr {$x + 100}] $top
+        if {[dict exists $port_of $index]} {
+            port $name [dict get $port_of $index] m3 [expr {$x - 100}] [expr {$top - 400}] [expr {$x + 100}] $top
+        }
+    }
+    return [end_cell $name]
+}

@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# centroid_layouts.tcl    centroid check on drawn mirror arrays
+# ----------------------------------------------------------------------------
+
+# Runs inside Magic with the kit's magicrc, after make layout. Magic goes on
+# to its console after a script error and then exits 0, so all is caught.
+if {[catch {
+    package require tcltest
+    namespace import ::tcltest::*
+    configure -verbose {error}
+
+    set root   [file dirname [file dirname [file normalize [info script]]]]
+    set check  [file join $root checks centroid.py]
+    set work   [file join $root build tests centroid_layouts]
+    set python python3
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set python $env(PYTHON_EXE)
+    }
+    file delete -force $work
+    file mkdir $work
+
+    # ------------------------------------------------------------------------
+    # Helpers
+    # ------------------------------------------------------------------------
+
+    proc run_check {gds cell rail} {
+        global python check
+        set status 0
+        if {[catch {exec $python $check $gds --cell $cell --gate G --rail $rail 2>@1} output options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                return -code error "cannot run the check: $output"
+            }
+            set status [lindex $code 2]
+            regsub {\n?child process exited abnormally$} $output {} output
+        }
+        if {![regexp -line {^worst_offset_um = ([0-9.]+)$} $output -> worst]} {
+            set worst none
+        }
+        set verdict [lindex [split [string trim $output] \n] end]
+        return [list $status $verdict $worst]
+    }
+
+    # ------------------------------------------------------------------------
+    # Signed-off arrays
+    # ------------------------------------------------------------------------
+
+    foreach {cell rail} {
+        dac_array           VSS
+        mirror_min          VSS
+        mirror_long         VDD
+        mirror_pmos_cascode VDD
+    } {
+        test built-$cell "$cell keeps every group on the centre" -body {
+            set gds [file join $root build gds $cell.gds]
+            if {![file exists $gds]} {
+                error "$gds is missing; run make layout first"
+            }
+            lrange [run_check $gds $cell $rail] 0 1
+        } -result {0 {CENTROID PASS}}
+    }
+
+    # ------------------------------------------------------------------------
+    # One unit moved by one pitch
+    # ------------------------------------------------------------------------
+
+    # The patch moves the bottom row's first unit of the DAC array into the
+    # corner dummy slot beside it. That unit belongs to the 8-unit group,
+    # which moves by a slot pitch over 8 while the centre of all 19 units
+    # moves by a pitch over 19.
+    test moved-dac {a DAC unit moved by one slot pitch fails} -body {
+        set copy [file join $work copy]
+        file mkdir $copy
+        file copy [file join $root lib] $copy
+        exec patch -d $copy -p1 -s -i [file join $root tests cases unit_moved.patch] 2>@1
+        set script [file join $work moved.tcl]
+        set file [open $script w]
+        puts $file [list lappend auto_path [file join $copy lib]]
+        puts $file {package require aalvo}
+        puts $file {aalvo::kit ihp-sg13g2}
+        puts $file [list aalvo::output $work]
+        puts $file {aalvo::mirror_array dac_array -type nmos -width 2 -length 8 -ratios {4 1 2 4 8} -names {REF B0 B1 B2 B3} -cascode_length 1}
+        close $file
+        set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+        exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null >& [file join $work moved.log]
+        set gds [file join $work gds dac_array.gds]
+        if {![file exists $gds]} {
+            error "the moved array was not drawn; see [file join $work moved.log]"
+        }
+        lassign [run_check $gds dac_array VSS] status verdict worst
+        set pitch [expr {2 * (8.0 + 0.38)}]
+        list $status $verdict [expr {abs($worst - $pitch * (1.0 / 8 - 1.0 / 19)) <= 0.001}]
+    } -result {1 {CENTROID FAIL} 1}
+
+    cleanupTests
+} message]} {
+    puts stderr "centroid_layouts.tcl: $message\n$::errorInfo"
+    exit 1
+}
+exit [expr {$::tcltest::numTests(Failed) > 0}]

@@ -1,0 +1,67 @@
+# Aalvo
+
+Aalvo is a Magic Tcl library of parameterised layout primitives for the IHP SG13G2 3.3 V devices sg13_hv_nmos and sg13_hv_pmos, and a biphasic stimulator output channel built only from them, with a Tcl calibration routine that trims its charge balance. Each block is held to a written specification over corners and mismatch, is clean in DRC and LVS, and is simulated after extraction.
+
+## 1 Use
+
+On a fresh machine of the project's kind, two commands do everything from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | draws every layout from source with Magic and signs the cells off with `signoff run signoff/primitives.toml` |
+| `make test` | draws the layouts if needed and runs every test file under tests/ |
+
+`bash .ci/run` is the continuous-integration job. It installs the Debian packages it needs, runs both commands above, prints the pending list and the time of each step, and fails when sign-off fails.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which holds every row, cell, view and fault of the specification that is not built or met yet.
+
+## 2 Library
+
+The package `aalvo` lives in lib/aalvo. A batch Magic session started with the kit's magicrc loads it as below. The kit must be chosen before any generator runs.
+
+```tcl
+lappend auto_path lib
+package require aalvo
+aalvo::kit ihp-sg13g2
+aalvo::output build
+aalvo::device n1 -type nmos -width 4 -length 1 -fingers 2
+```
+
+The generators are listed in the table below. Widths are totals over the fingers, as LVS compares them. A bad value stops the generator with a message that names the option and its legal range, and no cell is written.
+
+| Generator | Draws | Options |
+|---|---|---|
+| `aalvo::device` | one row of fingers with shared diffusion, gate strap, source and drain straps and a body tie | `-type`, `-width`, `-length`, `-fingers` |
+| `aalvo::guard_ring` | a closed ring of substrate ties at VSS or NWell ties at VDD around a box or an aalvo cell, single or double | `-type`, `-box` or `-around`, `-width`, `-rings` |
+| `aalvo::mirror_array` | unit devices in common-centroid order, end dummies in every row, optional cascode row | `-type`, `-width`, `-length`, `-fingers`, `-ratios`, `-names`, `-rows`, `-cascode_length` |
+
+cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-written schematics.
+
+## 3 Layout of the project
+
+| Folder | Contents |
+|---|---|
+| lib/aalvo | the Magic Tcl package |
+| cells | the build script of the signed-off cells and their schematics |
+| benches | ngspice decks that signoff runs on the extracted cells |
+| checks | the project's own checks, such as the common-centroid check |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| tests | test files, their cases and planted test bugs |
+| doc | the design review table and notes |
+
+## 4 Tools and packages
+
+The project uses the tools below. Those marked as part of the machine come with this kind of machine and are not fetched by .ci/run.
+
+| Tool or package | Use | Source |
+|---|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, benches over corners and Monte Carlo | part of the machine |
+| Magic 8.3 | layout generation and extraction | part of the machine |
+| Netgen | LVS inside signoff | part of the machine |
+| KLayout and its Python module | the kit's DRC deck inside signoff, and the centroid check | part of the machine |
+| ngspice 45 | simulation of the benches | part of the machine |
+| IHP SG13G2 kit (ihp-sg13g2 under $PDK_ROOT) | devices, rules and models | part of the machine |
+| Tcl 8.6 with tcltest | tests | Debian package tcl |
+| GNU make, patch, rsync, Python 3 | build, planted test bugs, the lock copy, the centroid check | Debian packages |
+
+The shell's default PDK names another kit, so the Makefile and .ci/run export PDK=ihp-sg13g2.
