@@ -6,7 +6,7 @@ dac_ratio bench: DAC array groups against the 4-unit reference
 * The reference group is diode-connected through its cascode, as in the
 * channel's bias branch, and its current comes from the supply as IREF does
 * on the chip. The cascode gate sits at 1.2 V so that the unit drains stay
-* near 0.4 V.
+* near 0.44 V, about 0.2 V above saturation at tt.
 XDUT VSS REF CAS REF B0 B1 B2 B3 dac_array
 VSS  VSS 0   0
 VDD  VDD 0   {vdd}
@@ -28,10 +28,14 @@ let error[3] = abs(-i(VB3) / unit - 8)
 let worst  = vecmax(error)
 let group1 = error[0]
 let group8 = error[3]
+let signed1 = -i(VB0) / unit - 1
+let signed8 = -i(VB3) / unit - 8
 let gate   = v(REF)
 echo "error_lsb = $&worst"
 echo "group1_lsb = $&group1"
 echo "group8_lsb = $&group8"
+echo "group1_signed_lsb = $&signed1"
+echo "group8_signed_lsb = $&signed8"
 echo "gate_v = $&gate"
 .endc
 .end

@@ -80,4 +80,20 @@ Table 1 gives the findings in the order of the design review.
 2 Cases from a second review of the plan
 ----------------------------------------
 
-The cases of this review are entered when the channel's benches are built.
+A second review read the plan and the specification without simulating.
+Table 2 gives its cases that hold for the plan.
+Each waits for the channel netlist, so no run has shown it yet.
+The locked pending list takes no new rows but those of the sign-off tool, so each case is carried here and by the channel's rows that are already pending.
+
+.. list-table:: Table 2. Cases of the second review
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Case
+     - Rule for the part
+     - State
+   * - 1
+     - No planned bench drives SHORT, EN low or both phases at once (architecture, sections 3.4 and 8). An inverted SHORT decode in schematic and layout alike stays clean in LVS and passes every row. It leaves about 0.9 nC on the electrode, because the calibrate bench integrates only inside the phases.
+     - The channel gets a transient bench on its extracted netlist that steps through every state of Table 3.4 of the plan, with both phases high and EN falling in mid-phase. It checks each switch state, that HV and HG are never closed together, the charge moved in the gap, and the discharge under SHORT.
+     - Not built. The channel netlist, its control logic and the bench do not exist yet.

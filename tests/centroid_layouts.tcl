@@ -92,9 +92,10 @@ if {[catch {
         list $status $verdict [expr {abs($worst - $pitch * (1.0 / 8 - 1.0 / 19)) <= 0.001}]
     } -result {1 {CENTROID FAIL} 1}
 
+    set failed $::tcltest::numTests(Failed)
     cleanupTests
 } message]} {
     puts stderr "centroid_layouts.tcl: $message\n$::errorInfo"
     exit 1
 }
-exit [expr {$::tcltest::numTests(Failed) > 0}]
+exit [expr {$failed > 0}]

@@ -158,6 +158,10 @@ if {[catch {
         refused r_g3 {exactly one of -box and -around} $ring -type ptap -box {0 0 5 5} -around ring_core
     } -result refused
 
+    test ring-ntap-around-nmos {an NWell-tie ring directly around an NMOS is refused} -body {
+        refused r_g5 {option -type is ntap around the NMOS cell ring_core} $ring -type ntap -around ring_core
+    } -result refused
+
     test ring-around-unknown {a cell not drawn here is refused} -body {
         refused r_g4 {cell 'no_such_cell' was not drawn by aalvo} $ring -type ptap -around no_such_cell
     } -result refused
@@ -274,9 +278,10 @@ if {[catch {
         list [point_symmetric $layout] [counts $layout 7]
     } -result {symmetric {16 144 1 2 4 8 16}}
 
+    set failed $::tcltest::numTests(Failed)
     cleanupTests
 } message]} {
     puts stderr "generators.tcl: $message\n$::errorInfo"
     exit 1
 }
-exit [expr {$::tcltest::numTests(Failed) > 0}]
+exit [expr {$failed > 0}]

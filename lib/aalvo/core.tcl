@@ -6,7 +6,9 @@ namespace eval aalvo {
     variable kit   ""
     variable rules
     variable ports
+    variable contents
     array set ports {}
+    array set contents {}
 }
 
 # ----------------------------------------------------------------------------
@@ -235,6 +237,18 @@ proc aalvo::port {cell name layer x1 y1 x2 y2} {
     label $name c $layer
     magic::port make
     lappend ports($cell) [list $name $layer $x1 $y1 $x2 $y2]
+}
+
+# Device type a cell holds, so that a ring can refuse the wrong well.
+proc aalvo::holds {cell {type ""}} {
+    variable contents
+    if {$type ne ""} {
+        set contents($cell) $type
+    }
+    if {![info exists contents($cell)]} {
+        return ""
+    }
+    return $contents($cell)
 }
 
 proc aalvo::cell_ports {cell} {

@@ -115,6 +115,7 @@ proc aalvo::device {name args} {
     lassign $sizes wf length_nm
 
     begin_cell $name
+    holds $name $type
     lassign [diffusion_row $type 0 0 $wf $length_nm $fingers] gate_x column_x right
     set half [expr {[rule contact] / 2}]
 

@@ -112,6 +112,9 @@ proc aalvo::guard_ring {name args} {
         set content {}
     } else {
         set content [cell_ports $around]
+        if {$type eq "ntap" && [holds $around] eq "nmos"} {
+            error "$command: option -type is ntap around the NMOS cell $around; an NWell-tie ring fills its hole with NWell, so an NMOS takes -type ptap"
+        }
         load $around -silent
         select top cell
         lassign [lmap value [box values] {nanometres $value}] x1 y1 x2 y2
@@ -120,6 +123,7 @@ proc aalvo::guard_ring {name args} {
 
     begin_cell $name
     if {$around ne ""} {
+        holds $name [holds $around]
         box values 0 0 0 0
         getcell $around child 0 0 parent 0 0
         foreach entry $content {

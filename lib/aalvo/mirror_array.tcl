@@ -359,6 +359,7 @@ proc aalvo::mirror_array {name args} {
 
     # Rows share one pitch so every unit sees the same neighbours
     begin_cell $name
+    holds $name $type
     set tracks 0
     foreach slots $layout {
         set tracks [expr {max($tracks, [llength [lsort -unique [lsearch -all -inline -not $slots -1]]])}]
