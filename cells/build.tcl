@@ -42,6 +42,31 @@ if {[catch {
         -ratios {1 2}
     aalvo::mirror_array mirror_pmos_cascode -type pmos -width 1 -length 2 \
         -ratios {2 4} -cascode_length 0.5
+
+    # ------------------------------------------------------------------------
+    # Matched pairs
+    # ------------------------------------------------------------------------
+
+    # The source half's amplifier has an NMOS input pair, the sink half's a
+    # PMOS pair, each device 8/2 in two units.
+    aalvo::matched_pair pair_nmos_abba -type nmos -width 8 -length 2 -pattern abba
+    aalvo::matched_pair pair_nmos_quad -type nmos -width 8 -length 2 -pattern cross_quad
+    aalvo::matched_pair pair_pmos_abba -type pmos -width 8 -length 2 -pattern abba
+    aalvo::matched_pair pair_pmos_quad -type pmos -width 8 -length 2 -pattern cross_quad
+    aalvo::matched_pair pair_nmos_ring -type nmos -width 1.2 -length 0.45 -units 2 -ring 2
+
+    # ------------------------------------------------------------------------
+    # Conveyor mirrors at channel size
+    # ------------------------------------------------------------------------
+
+    aalvo::mirror_array source_mirror -type pmos -width 1.9 -length 2 \
+        -ratios {16 144 1 2 4 8 16} -names {MXP MOP T0 T1 T2 T3 T4} \
+        -cascode_length 0.5 -cascoded {MOP} -inner_ports 1
+    aalvo::mirror_array sink_mirror -type nmos -width 20 -length 4 \
+        -ratios {1 10} -names {MXN MON} \
+        -cascode_length 0.5 -cascoded {MON} -inner_ports 1
+    aalvo::mirror_array polarity_mirror -type pmos -width 15 -length 2 \
+        -ratios {2 2} -names {IN OUT}
 } message]} {
     puts stderr "build.tcl: $message"
     exit 1

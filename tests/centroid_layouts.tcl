@@ -50,6 +50,9 @@ if {[catch {
         mirror_min          VSS
         mirror_long         VDD
         mirror_pmos_cascode VDD
+        source_mirror       VDD
+        sink_mirror         VSS
+        polarity_mirror     VDD
     } {
         test built-$cell "$cell keeps every group on the centre" -body {
             set gds [file join $root build gds $cell.gds]

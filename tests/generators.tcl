@@ -238,6 +238,87 @@ if {[catch {
         refused m_x7 {option -names holds 'G'} $mirror -type nmos -width 1 -length 1 -ratios {1 2} -names {A G}
     } -result refused
 
+    test mirror-cascoded-unknown {a cascoded group must be a group} -body {
+        refused m_x8 {option -cascoded holds 'C'; legal values: the group names A B} $mirror -type nmos -width 1 -length 1 -ratios {1 2} -names {A B} -cascode_length 1 -cascoded {C}
+    } -result refused
+
+    test mirror-cascoded-without-length {cascoded groups need a cascode length} -body {
+        refused m_x9 {option -cascoded is 'A' but -cascode_length is 0} $mirror -type nmos -width 1 -length 1 -ratios {1 2} -names {A B} -cascoded {A}
+    } -result refused
+
+    test mirror-inner-without-cascode {inner ports need a cascode} -body {
+        refused m_x10 {option -inner_ports is 1 but no group has a cascode} $mirror -type nmos -width 1 -length 1 -ratios {1 2} -inner_ports 1
+    } -result refused
+
+    test mirror-inner-garbled {a garbled flag is refused} -body {
+        refused m_x11 {option -inner_ports is 'maybe', not 0 or 1} $mirror -type nmos -width 1 -length 1 -ratios {1 2} -cascode_length 1 -inner_ports maybe
+    } -result refused
+
+    test mirror-inner-builds {one cascoded group with its inner port builds} -body {
+        builds m_x12 $mirror -type pmos -width 1 -length 1 -ratios {2 4} -names {A B} -cascode_length 0.4 -cascoded {B} -inner_ports 1
+    } -result built
+
+    # ------------------------------------------------------------------------
+    # aalvo::matched_pair
+    # ------------------------------------------------------------------------
+
+    set pair aalvo::matched_pair
+    foreach {case expected name options} {
+        length-low        refused  p_l1  {-type nmos -width 2 -length 0.445}
+        length-inside     built    p_l2  {-type nmos -width 2 -length 0.45}
+        length-pmos-low   refused  p_l3  {-type pmos -width 2 -length 0.395}
+        length-high       refused  p_l4  {-type pmos -width 2 -length 10.005}
+        length-hi-inside  built    p_l5  {-type pmos -width 2 -length 10}
+        width-low         refused  p_w1  {-type nmos -width 1.195 -length 1}
+        width-low-inside  built    p_w2  {-type nmos -width 1.2 -length 1}
+        width-high        refused  p_w3  {-type nmos -width 40.02 -length 1}
+        width-high-inside built    p_w4  {-type nmos -width 40 -length 1}
+        units-low         refused  p_u1  {-type nmos -width 4 -length 1 -units 0}
+        units-odd         refused  p_u2  {-type nmos -width 3 -length 1 -units 3}
+        units-high        refused  p_u3  {-type nmos -width 34 -length 1 -units 34}
+        units-inside      built    p_u4  {-type nmos -width 32 -length 1 -units 32 -pattern cross_quad}
+        fingers-low       refused  p_f1  {-type nmos -width 4 -length 1 -fingers 0}
+        fingers-odd       refused  p_f2  {-type nmos -width 6 -length 1 -fingers 3}
+        fingers-high      refused  p_f3  {-type nmos -width 36 -length 1 -fingers 18}
+        fingers-inside    built    p_f4  {-type nmos -width 32 -length 1 -fingers 16}
+        ring-low          refused  p_r1  {-type nmos -width 4 -length 1 -ring -1}
+        ring-high         refused  p_r2  {-type nmos -width 4 -length 1 -ring 3}
+        ring-inside       built    p_r3  {-type pmos -width 4 -length 1 -ring 2}
+        pattern-wrong     refused  p_p1  {-type nmos -width 4 -length 1 -pattern abab}
+        type-wrong        refused  p_t1  {-type npn -width 4 -length 1}
+    } {
+        set option [lindex [split $case -] 0]
+        if {$expected eq "refused"} {
+            test pair-$case "matched pair $case" -body {
+                refused $name "-$option .*(legal range|legal values)" $pair {*}$options
+            } -result refused
+        } else {
+            test pair-$case "matched pair $case" -body {
+                builds $name $pair {*}$options
+            } -result built
+        }
+    }
+
+    test pair-width-missing {a missing option is named} -body {
+        refused p_m1 {option -width is missing} $pair -type nmos -length 1
+    } -result refused
+
+    test pair-length-garbled {a garbled number is refused} -body {
+        refused p_g1 {option -length is '2um', not a number} $pair -type nmos -width 4 -length 2um
+    } -result refused
+
+    test pair-units-garbled {a garbled count is refused} -body {
+        refused p_g2 {option -units is 'two', not a whole number} $pair -type nmos -width 4 -length 1 -units two
+    } -result refused
+
+    test pair-layout-abba {ABBA keeps both devices about one centre in a row} -body {
+        aalvo::pair_layout abba 4
+    } -result {{0 1 1 0 0 1 1 0}}
+
+    test pair-layout-quad {the cross-quad crosses the devices over two rows} -body {
+        aalvo::pair_layout cross_quad 2
+    } -result {{0 1} {1 0}}
+
     # ------------------------------------------------------------------------
     # Placement
     # ------------------------------------------------------------------------

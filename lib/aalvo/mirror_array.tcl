@@ -113,9 +113,12 @@ proc aalvo::track {trunk y right} {
     via 2 $x $y h v
 }
 
-# One row of mirror units between an end dummy at each side. Returns the
-# vias each trunk gets and the row's right edge.
-proc aalvo::mirror_row {type y0 finger_width length fingers slots trunk_of} {
+# One row of units between an end dummy at each side. A mirror row joins
+# every gate in one strap and its sources to the body tie; a pair row gives
+# each unit a gate contact to its group's gate track and keeps its sources
+# apart from the tie. Returns the vias each trunk gets, the row's right edge
+# and its highest track.
+proc aalvo::unit_row {mode type y0 finger_width length fingers slots trunk_of} {
     set gates [expr {[llength $slots] * $fingers + 2}]
     lassign [diffusion_row $type 0 $y0 $finger_width $length $gates] gate_x column_x right
     set half [expr {[rule contact] / 2}]
@@ -123,10 +126,15 @@ proc aalvo::mirror_row {type y0 finger_width length fingers slots trunk_of} {
 
     # Tracks of this row, lowest first
     set present [lsort -integer -unique [lsearch -all -inline -not $slots -1]]
+    if {$mode eq "mirror"} {
+        set gate_tracks gate
+    } else {
+        set gate_tracks [lmap group $present {string cat gate $group}]
+    }
     set track_y {}
     set index 0
-    foreach group [concat gate $present] {
-        dict set track_y $group [expr {$top + [array_value track_first] + $index * [array_value track_pitch]}]
+    foreach key [concat $gate_tracks $present] {
+        dict set track_y $key [expr {$top + [array_value track_first] + $index * [array_value track_pitch]}]
         incr index
     }
 
@@ -147,81 +155,155 @@ proc aalvo::mirror_row {type y0 finger_width length fingers slots trunk_of} {
         dict set rightmost $group $x
     }
 
-    # Gates up to the strap, dummies down to the rail
+    # Gates up, dummies down to the source bus
     set last 0
     foreach left $gate_x gate [lsearch -all $gate_x *] {
         set slot [expr {($gate - 1) / $fingers}]
         if {$gate == 0 || $gate == $gates - 1 || [lindex $slots $slot] < 0} {
             rect poly $left [expr {$y0 - 480}] [expr {$left + $length}] [expr {$y0 - 180}]
             poly_contact [expr {$left + $length / 2}] [expr {$y0 - 330}]
-        } else {
-            rect poly $left $top [expr {$left + $length}] [expr {$top + 660}]
-            set last [expr {$left + $length}]
+            continue
+        }
+        rect poly $left $top [expr {$left + $length}] [expr {$top + 660}]
+        set last [expr {$left + $length}]
+        if {$mode eq "pair" && ($gate - 1) % $fingers == 0} {
+            set group [lindex $slots $slot]
+            set strap_right [expr {[lindex $gate_x [expr {$gate + $fingers - 1}]] + $length}]
+            rect poly $left [expr {$top + 360}] $strap_right [expr {$top + 660}]
+            set x [expr {$left + $length / 2}]
+            set y [dict get $track_y gate$group]
+            rect poly [expr {$x - 150}] [expr {$top + 360}] [expr {$x + 150}] [expr {$top + 660}]
+            rect pc [expr {$x - $half}] [expr {$top + 430}] [expr {$x + $half}] [expr {$top + 590}]
+            rect m1 [expr {$x - $half}] [expr {$top + 380}] [expr {$x + $half}] $y
+            via 1 $x $y v h
+            dict set rightmost gate$group $x
         }
     }
+
+    # Common gate strap and its contact
+    set vias {}
     set contact [array_value gate_contact]
-    rect poly -470 [expr {$top + 360}] $last [expr {$top + 660}]
-    poly_contact $contact [expr {$top + 510}]
-    set gate_y [dict get $track_y gate]
-    rect m1 [expr {$contact - 160}] [expr {$top + 660}] [expr {$contact + 160}] $gate_y
-    via 1 $contact $gate_y v h
+    if {$mode eq "mirror"} {
+        rect poly -470 [expr {$top + 360}] $last [expr {$top + 660}]
+        poly_contact $contact [expr {$top + 510}]
+        set gate_y [dict get $track_y gate]
+        rect m1 [expr {$contact - 160}] [expr {$top + 660}] [expr {$contact + 160}] $gate_y
+        via 1 $contact $gate_y v h
+        dict set rightmost gate $contact
+    }
 
-    # Rail bus and body tie
+    # Source bus and body tie, joined in a mirror
     set left [array_value bus_left]
-    rect m1 $left [expr {$y0 - 480}] $right [expr {$y0 - 180}]
     tie_strip $type $left $right [expr {$y0 - 740}]
-    rect m1 $left [expr {$y0 - 820}] [array_value connector] [expr {$y0 - 180}]
     set rail_via [array_value rail_via]
-    via 1 $rail_via [expr {$y0 - 330}] h h
+    if {$mode eq "mirror"} {
+        rect m1 $left [expr {$y0 - 480}] $right [expr {$y0 - 180}]
+        rect m1 $left [expr {$y0 - 820}] [array_value connector] [expr {$y0 - 180}]
+        via 1 $rail_via [expr {$y0 - 330}] h h
+        track [dict get $trunk_of rail] [expr {$y0 - 330}] $rail_via
+        lappend vias [dict get $trunk_of rail] [expr {$y0 - 330}]
+    } else {
+        rect m1 -500 [expr {$y0 - 480}] $right [expr {$y0 - 180}]
+        via 1 -350 [expr {$y0 - 300}] h h
+        via 1 $rail_via [expr {$y0 - 740}] h h
+        track [dict get $trunk_of source] [expr {$y0 - 300}] -350
+        track [dict get $trunk_of rail] [expr {$y0 - 740}] $rail_via
+        lappend vias [dict get $trunk_of source] [expr {$y0 - 300}] [dict get $trunk_of rail] [expr {$y0 - 740}]
+    }
 
-    # Tracks to the trunks
-    track [dict get $trunk_of rail] [expr {$y0 - 330}] $rail_via
-    track [dict get $trunk_of gate] $gate_y $contact
-    foreach group $present {
-        track [dict get $trunk_of $group] [dict get $track_y $group] [dict get $rightmost $group]
+    # Tracks to the trunks; a pair's tracks all run to the row's end so that
+    # both halves see the same wiring
+    foreach key [concat $gate_tracks $present] {
+        set end [dict get $rightmost $key]
+        if {$mode eq "pair"} {
+            set end $right
+        }
+        track [dict get $trunk_of $key] [dict get $track_y $key] $end
+        lappend vias [dict get $trunk_of $key] [dict get $track_y $key]
     }
-    set vias [list [dict get $trunk_of rail] [expr {$y0 - 330}] [dict get $trunk_of gate] $gate_y]
-    foreach group $present {
-        lappend vias [dict get $trunk_of $group] [dict get $track_y $group]
-    }
-    return [list $vias $right [expr {$gate_y + ([llength $present]) * [array_value track_pitch]}]]
+    set highest [dict get $track_y [lindex [concat $gate_tracks $present] end]]
+    return [list $vias $right $highest]
 }
 
-# Cascode row: one diffusion island a group, sources down to the mirror
-# drains' tracks, drains up to the outputs' tracks.
-proc aalvo::cascode_row {type y0 finger_width length fingers ratios trunk_of} {
+# Cascode pieces of at most the units that fit in the given width, packed
+# into rows in group order. Groups come as {group ratio ...}; each row is a
+# list of {group units}.
+proc aalvo::cascode_rows {groups fingers length limit} {
+    set unit [expr {$fingers * ($length + [gate_space])}]
+    set fit [expr {max(1, ($limit - 2 * [end_space] + [gate_space]) / $unit)}]
+    set rows {}
+    set row {}
+    set width 0
+    foreach {group ratio} $groups {
+        while {$ratio > 0} {
+            set room [expr {($limit - $width - 2 * [end_space] + [gate_space]) / $unit}]
+            if {$room < 1 || ($room < $ratio && $room < $fit && $row ne "")} {
+                lappend rows $row
+                set row {}
+                set width 0
+                continue
+            }
+            set units [expr {min($ratio, $room)}]
+            lappend row [list $group $units]
+            set width [expr {$width + 2 * [end_space] + $units * $unit - [gate_space] + [array_value island_gap]}]
+            incr ratio -$units
+        }
+    }
+    lappend rows $row
+    return $rows
+}
+
+# Height from a cascode row's diffusion down to its lowest track.
+proc aalvo::cascode_depth {pieces} {
+    set groups [llength [lsort -unique [lmap piece $pieces {lindex $piece 0}]]]
+    return [expr {400 + ($groups - 1) * [array_value track_pitch]}]
+}
+
+# Cascode row: one diffusion island a piece, sources down to the mirror
+# drains' tracks, drains up to the outputs' tracks, a body tie below all.
+proc aalvo::cascode_row {type y0 finger_width length fingers pieces trunk_of} {
     set half [expr {[rule contact] / 2}]
     set top [expr {$y0 + $finger_width}]
     set pitch [array_value track_pitch]
     set cascode_y [expr {$top + 730}]
+    set present [lsort -integer -unique [lmap piece $pieces {lindex $piece 0}]]
     set vias {}
     set x 0
     set last 0
-    foreach ratio $ratios group [lsearch -all $ratios *] {
-        set gates [expr {$ratio * $fingers}]
+    set source_right {}
+    set drain_right {}
+    foreach piece $pieces {
+        lassign $piece group units
+        set index [lsearch $present $group]
+        set gates [expr {$units * $fingers}]
         lassign [diffusion_row $type $x $y0 $finger_width $length $gates] gate_x column_x right
-        set source_y [expr {$y0 - 400 - $group * $pitch}]
-        set drain_y [expr {$cascode_y + (1 + $group) * $pitch}]
-        foreach column_x_value $column_x column [lsearch -all $column_x *] {
-            set cx $column_x_value
+        set source_y [expr {$y0 - 400 - $index * $pitch}]
+        set drain_y [expr {$cascode_y + (1 + $index) * $pitch}]
+        foreach cx $column_x column [lsearch -all $column_x *] {
             if {$column % 2} {
                 rect m1 [expr {$cx - $half}] [expr {$top - 20}] [expr {$cx + $half}] $drain_y
                 via 1 $cx $drain_y v h
-                set drain_right $cx
+                dict set drain_right $group [list $drain_y $cx]
             } else {
                 rect m1 [expr {$cx - $half}] $source_y [expr {$cx + $half}] [expr {$y0 + 20}]
                 via 1 $cx $source_y v h
-                set source_right $cx
+                dict set source_right $group [list $source_y $cx]
             }
         }
         foreach left $gate_x {
             rect poly $left $top [expr {$left + $length}] [expr {$top + 480}]
             set last [expr {$left + $length}]
         }
-        track [dict get $trunk_of mirror$group] $source_y $source_right
-        track [dict get $trunk_of output$group] $drain_y $drain_right
-        lappend vias [dict get $trunk_of mirror$group] $source_y [dict get $trunk_of output$group] $drain_y
         set x [expr {$right + [array_value island_gap]}]
+    }
+    set right [expr {$x - [array_value island_gap]}]
+    foreach group $present {
+        lassign [dict get $source_right $group] y end
+        track [dict get $trunk_of mirror$group] $y $end
+        lappend vias [dict get $trunk_of mirror$group] $y
+        lassign [dict get $drain_right $group] y end
+        track [dict get $trunk_of output$group] $y $end
+        lappend vias [dict get $trunk_of output$group] $y
     }
 
     # Cascode gate strap and contact
@@ -232,8 +314,18 @@ proc aalvo::cascode_row {type y0 finger_width length fingers ratios trunk_of} {
     via 1 $contact $cascode_y v h
     track [dict get $trunk_of cascode] $cascode_y $contact
     lappend vias [dict get $trunk_of cascode] $cascode_y
-    set high [expr {$cascode_y + [llength $ratios] * $pitch}]
-    return [list $vias [expr {$x - [array_value island_gap]}] $high]
+
+    # Body tie below the lowest track
+    set tie_y [expr {$y0 - [cascode_depth $pieces] - 420}]
+    set left [array_value bus_left]
+    set rail_via [array_value rail_via]
+    tie_strip $type $left $right $tie_y
+    via 1 $rail_via $tie_y h h
+    track [dict get $trunk_of rail] $tie_y $rail_via
+    lappend vias [dict get $trunk_of rail] $tie_y
+
+    set high [expr {$cascode_y + [llength $present] * $pitch}]
+    return [list $vias $right $high]
 }
 
 # ----------------------------------------------------------------------------
@@ -251,6 +343,8 @@ proc aalvo::mirror_array {name args} {
         {names          list             {}}
         {rows           count            0}
         {cascode_length length           0}
+        {cascoded       list             {}}
+        {inner_ports    flag             0}
     } $args]
     dict with options {}
 
@@ -304,9 +398,26 @@ proc aalvo::mirror_array {name args} {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $port] || $port in [list G CAS $rail]} {
             error "$command: option -names holds '$port'; a name starts with a letter and is not G, CAS or $rail"
         }
+        if {$inner_ports && "X$port" in $names} {
+            error "$command: option -names holds '$port' and 'X$port'; the second is the first's inner port"
+        }
     }
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "$command: option -names holds a name twice: '$names'"
+    }
+    if {$cascoded eq "" && $cascode_nm} {
+        set cascoded $names
+    }
+    if {$cascoded ne "" && !$cascode_nm} {
+        error "$command: option -cascoded is '$cascoded' but -cascode_length is 0; give a cascode length"
+    }
+    foreach port $cascoded {
+        if {$port ni $names} {
+            error "$command: option -cascoded holds '$port'; legal values: the group names $names"
+        }
+    }
+    if {$inner_ports && $cascoded eq ""} {
+        error "$command: option -inner_ports is $inner_ports but no group has a cascode"
     }
     if {[llength $odd] > 1} {
         set which [join [lmap index $odd {lindex $names $index}] " and "]
@@ -348,12 +459,16 @@ proc aalvo::mirror_array {name args} {
         dict set trunk_of mirror$group $trunk
         incr trunk
     }
+    set cascode_groups {}
     if {$cascode_nm} {
         dict set trunk_of cascode $trunk
         incr trunk
-        foreach ratio $ratios group [lsearch -all $ratios *] {
-            dict set trunk_of output$group $trunk
-            incr trunk
+        foreach ratio $ratios port $names group [lsearch -all $ratios *] {
+            if {$port in $cascoded} {
+                dict set trunk_of output$group $trunk
+                lappend cascode_groups $group $ratio
+                incr trunk
+            }
         }
     }
 
@@ -369,17 +484,19 @@ proc aalvo::mirror_array {name args} {
     set right 0
     set high 0
     foreach slots $layout row [lsearch -all $layout *] {
-        lassign [mirror_row $type [expr {$row * $row_pitch}] $wf $length_nm $fingers $slots $trunk_of] row_vias row_right high
+        lassign [unit_row mirror $type [expr {$row * $row_pitch}] $wf $length_nm $fingers $slots $trunk_of] row_vias row_right high
         lappend vias {*}$row_vias
         set right [expr {max($right, $row_right)}]
     }
     set diffusion_top [expr {($rows - 1) * $row_pitch + $wf}]
     if {$cascode_nm} {
-        set y0 [expr {$high + 730 + [array_value track_pitch] * [llength $ratios]}]
-        lassign [cascode_row $type $y0 $wf $cascode_nm $fingers $ratios $trunk_of] row_vias row_right high
-        lappend vias {*}$row_vias
-        set right [expr {max($right, $row_right)}]
-        set diffusion_top [expr {$y0 + $wf}]
+        foreach pieces [cascode_rows $cascode_groups $fingers $cascode_nm $right] {
+            set y0 [expr {$high + 840 + [cascode_depth $pieces]}]
+            lassign [cascode_row $type $y0 $wf $cascode_nm $fingers $pieces $trunk_of] row_vias row_right high
+            lappend vias {*}$row_vias
+            set right [expr {max($right, $row_right)}]
+            set diffusion_top [expr {$y0 + $wf}]
+        }
     }
     well $type [array_value bus_left] -890 $right $diffusion_top
 
@@ -392,12 +509,17 @@ proc aalvo::mirror_array {name args} {
         }
     }
     set port_of [dict create 0 $rail 1 G]
+    if {$cascode_nm} {
+        dict set port_of [dict get $trunk_of cascode] CAS
+    }
     foreach port $names group [lsearch -all $names *] {
-        if {$cascode_nm} {
-            dict set port_of [dict get $trunk_of output$group] $port
-            dict set port_of [dict get $trunk_of cascode] CAS
-        } else {
+        if {$port ni $cascoded} {
             dict set port_of [dict get $trunk_of $group] $port
+            continue
+        }
+        dict set port_of [dict get $trunk_of output$group] $port
+        if {$inner_ports} {
+            dict set port_of [dict get $trunk_of $group] X$port
         }
     }
     dict for {index y} $lowest {

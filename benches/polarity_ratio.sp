@@ -1,0 +1,2 @@
+polarity_ratio bench
+.end

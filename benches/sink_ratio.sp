@@ -1,0 +1,2 @@
+sink_ratio bench
+.end

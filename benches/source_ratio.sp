@@ -1,0 +1,2 @@
+source_ratio bench
+.end
