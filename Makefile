@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LIBRARY    := $(wildcard lib/aalvo/*.tcl)
 
-.PHONY: all layout signoff test clean
+.PHONY: all layout signoff test doc clean
 
 all: signoff
 
@@ -33,6 +33,21 @@ signoff: layout
 
 test: layout
 	bash tests/run
+
+# ----------------------------------------------------------------------------
+# Datasheet tables and pictures, from a passing sign-off run
+# ----------------------------------------------------------------------------
+
+REPORT := build/signoff/primitives/report.json
+CELLS   = $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
+
+doc: signoff
+	mkdir -p doc/generated doc/pictures
+	python3 doc/tables.py $(REPORT) cells --output doc/generated/cells.rst
+	python3 doc/tables.py $(REPORT) spec --output doc/generated/spec.rst
+	for cell in $(CELLS); do \
+	    klayout -zz -r doc/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/pictures/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -56,6 +56,26 @@ if {[catch {
     aalvo::matched_pair pair_nmos_ring -type nmos -width 1.2 -length 0.45 -units 2 -ring 2
 
     # ------------------------------------------------------------------------
+    # H-bridge and shorting switches, in double rings
+    # ------------------------------------------------------------------------
+
+    aalvo::switch_array hbridge_gate -type gate -width 32 -length 0.45 -fingers 8 \
+        -pmos_width 80 -pmos_length 0.4 -weights {1 1 1} -ring 2
+    aalvo::switch_array hbridge_pmos -type pmos -width 50 -length 0.4  -fingers 5 \
+        -weights {1} -ring 2
+    aalvo::switch_array hbridge_nmos -type nmos -width 16 -length 0.45 -fingers 4 \
+        -weights {1} -ring 2
+
+    # ------------------------------------------------------------------------
+    # DAC and trim bit switches
+    # ------------------------------------------------------------------------
+
+    aalvo::switch_array switch_dac  -type gate -width 0.6 -length 0.45 -fingers 1 \
+        -pmos_width 1.2 -pmos_length 0.4 -weights {1 2 4 8}
+    aalvo::switch_array switch_trim -type pmos -width 1   -length 0.4  -fingers 1 \
+        -weights {1 2 4 8 16}
+
+    # ------------------------------------------------------------------------
     # Conveyor mirrors at channel size
     # ------------------------------------------------------------------------
 

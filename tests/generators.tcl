@@ -19,34 +19,7 @@ if {[catch {
     # Helpers
     # ------------------------------------------------------------------------
 
-    # A refused call must name the option, write no cell and no GDS.
-    proc refused {name pattern command args} {
-        global output
-        if {![catch {$command $name {*}$args} message]} {
-            return "built, not refused"
-        }
-        if {![regexp -- $pattern $message]} {
-            return "wrong message: $message"
-        }
-        if {[cellname list exists $name] ne "0"} {
-            return "cell $name was created: $message"
-        }
-        if {[file exists [file join $output gds $name.gds]]} {
-            return "GDS of $name was written: $message"
-        }
-        return refused
-    }
-
-    proc builds {name command args} {
-        global output
-        if {[catch {$command $name {*}$args} message]} {
-            return "refused: $message"
-        }
-        if {![file exists [file join $output gds $name.gds]]} {
-            return "no GDS written"
-        }
-        return built
-    }
+    source [file join $root tests lib generator_checks.tcl]
 
     # ------------------------------------------------------------------------
     # Kit
