@@ -30,6 +30,7 @@ build:
 
 signoff: layout
 	signoff run signoff/primitives.toml
+	signoff run signoff/stim_channel.toml
 
 test: layout
 	bash tests/run
@@ -41,7 +42,8 @@ test: layout
 REPORT := build/signoff/primitives/report.json
 CELLS   = $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
 
-doc: signoff
+doc: layout
+	signoff run signoff/primitives.toml
 	mkdir -p doc/generated doc/pictures
 	python3 doc/tables.py $(REPORT) cells --output doc/generated/cells.rst
 	python3 doc/tables.py $(REPORT) spec --output doc/generated/spec.rst

@@ -3,14 +3,16 @@ fullscale bench: mean electrode current of each full-scale phase
 * fullscale.sp    full-scale source and sink current into 1 kOhm
 * ----------------------------------------------------------------------------
 
-* The channel idles with SHORT for the first 9 us, so the electrode starts
-* discharged. Then the standard pulse: 100 us cathodic, 10 us gap, 100 us
-* anodic, 100 us with SHORT.
+* The supply ramps up in 1 us from an all-zero start (uic), because the
+* channel's operating point with its switches open fails to converge at
+* ff_cold_high. The channel then idles with SHORT until 9 us, so the
+* electrode starts discharged, and the standard pulse follows: 100 us
+* cathodic, 10 us gap, 100 us anodic, 100 us with SHORT.
 XDUT VDD VSS IREF EN CODE0 CODE1 CODE2 CODE3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + ANODIC CATHODIC SHORT E1 E2 stim_channel
 
 * Supply, reference and codes
-VDD   VDD      0 {vdd}
+VDD   VDD      0 PWL(0 0 1u {vdd})
 VSS   VSS      0 0
 IREF  VDD      IREF 2.56u
 VEN   EN       0 {vdd}
@@ -35,7 +37,7 @@ RE    EM       EC 1k
 CE    EC       E2 100n
 
 .control
-tran 0.1u 330u 0 1u
+tran 0.1u 330u 0 1u uic
 meas tran cathodic avg i(VE1) from=30u  to=110u
 meas tran anodic   avg i(VE1) from=140u to=220u
 let source = anodic * 1e6

@@ -94,16 +94,21 @@ XHGD2  HG_MID HG_LATE VDD VSS inverter_slow
 
 * G is the DAC's mirror gate, set by IREF through the reference group. PB
 * biases the PMOS sources, CASD the DAC's cascodes. EN low pulls G to VSS
-* and PB to VDD, which turns every mirrored current off. XCASC holds CASD
-* still when the DAC's outputs jump at the ends of a phase.
-.subckt bias VDD VSS G ENB EN PB CASD
+* and PB to VDD, which turns every mirrored current off. Small keep-alive
+* currents hold both conveyor halves biased between phases, as the plan's
+* section 4.5 proposes. They also give the nodes behind the open switches a
+* defined voltage, which the operating point needs at ff_cold_high.
+.subckt bias VDD VSS G ENB EN PB CASD XP PIN
 XGOFF  G    ENB  VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XPBOFF PB   EN   VDD VDD sg13_hv_pmos w=1.2u l=0.4u  ng=1
 XPBN   PB   G    VSS VSS sg13_hv_nmos w=2u   l=8u    ng=2
 XPBD   PB   PB   VDD VDD sg13_hv_pmos w=2u   l=2u    ng=2
 XCASP  CASD PB   VDD VDD sg13_hv_pmos w=2u   l=2u    ng=2
 XCASD  CASD CASD VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
-XCASC  VSS  CASD VSS VSS sg13_hv_nmos w=20u  l=10u   ng=2
+
+* Keep-alive currents of about 80 nA in MXP and in the polarity mirror
+XKEEPP XP   G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
+XKEEPN PIN  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
 .ends
 
 * ----------------------------------------------------------------------------
@@ -166,7 +171,7 @@ XS1P  A1  CB1 B1  VDD sg13_hv_pmos w=1.2u l=0.4u  ng=1
 + TRIM3 TRIM4 ANODIC CATHODIC SHORT E1 E2
 
 * Bias, DAC and steering
-XBIAS  VDD VSS IREF ENB EN PB CASD bias
+XBIAS  VDD VSS IREF ENB EN PB CASD XP PIN bias
 XDAC   VSS IREF CASD IREF B0 B1 B2 B3 dac_array
 XBITS  B0 IDAC CODE0 B1 IDAC CODE1 B2 IDAC CODE2 B3 IDAC CODE3 VDD VSS switch_dac
 XSTEER IDAC XP STEER_A IDAC PIN STEER_C VDD VSS switch_steer

@@ -8,7 +8,7 @@ On a fresh machine of the project's kind, two commands do everything from the pr
 
 | Command | What it does |
 |---|---|
-| `make` | draws every layout from source with Magic and signs the cells off with `signoff run signoff/primitives.toml` |
+| `make` | draws every layout from source with Magic, signs the cells off with `signoff run signoff/primitives.toml` and the channel with `signoff run signoff/stim_channel.toml` |
 | `make test` | draws the layouts if needed and runs every test file under tests/ |
 
 `bash .ci/run` is the continuous-integration job. It installs the Debian packages it needs, runs both commands above, prints the pending list and the time of each step, and fails when sign-off fails.
@@ -39,19 +39,24 @@ The generators are listed in the table below. Widths are totals over the fingers
 
 cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-written schematics.
 
-## 3 Layout of the project
+## 3 Channel
+
+channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the primitive cells' schematics from cells/ and adds the channel's own blocks, which are the bias, the two conveyor amplifiers, the steering switches and the control logic. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw. The channel's layout is not drawn yet, so `signoff run signoff/stim_channel.toml` holds every row of the specification to the schematic, and each row stays on the pending list with its best figure.
+
+## 4 Layout of the project
 
 | Folder | Contents |
 |---|---|
 | lib/aalvo | the Magic Tcl package |
 | cells | the build script of the signed-off cells and their schematics |
+| channel | the channel's schematic |
 | benches | ngspice decks that signoff runs on the extracted cells |
 | checks | the project's own checks, such as the common-centroid check |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | test files, their cases and planted test bugs |
 | doc | the design review table and notes |
 
-## 4 Tools and packages
+## 5 Tools and packages
 
 The project uses the tools below. Those marked as part of the machine come with this kind of machine and are not fetched by .ci/run.
 
