@@ -14,10 +14,21 @@ namespace eval calibrate {
 # Figures
 # ----------------------------------------------------------------------------
 
+# Tcl takes nan and inf for doubles, so a finite value is checked apart.
+proc calibrate::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs($value) < 1e300}} small]} {
+        return 0
+    }
+    return $small
+}
+
 # Charge mismatch in percent of the mean of the two phases' charges.
 proc calibrate::mismatch {anodic cathodic} {
     foreach value [list $anodic $cathodic] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![finite $value] || $value <= 0} {
             error "calibrate: phase charge '$value' is not a positive number"
         }
     }
@@ -31,7 +42,7 @@ proc calibrate::figure {text name} {
         error "calibrate: ngspice printed [expr {[llength $found] / 2}] values of $name, not one"
     }
     set value [lindex $found 1]
-    if {![string is double -strict $value]} {
+    if {![finite $value]} {
         error "calibrate: ngspice printed '$value' for $name, not a number"
     }
     return $value
@@ -70,14 +81,16 @@ proc calibrate::search {measure} {
         }
     }
 
-    # The search has crossed the balance point unless every sign agreed
+    # The search has met the balance point unless every sign agreed; an
+    # exact balance counts as met
     set signs {}
     dict for {tried pair} $charges {
         lassign $pair anodic cathodic
-        lappend signs [expr {$anodic > $cathodic}]
+        lappend signs [expr {($anodic > $cathodic) - ($anodic < $cathodic)}]
     }
     set converged 1
-    if {($best == 0 || $best == $codes - 1) && [llength [lsort -unique $signs]] == 1} {
+    set unique [lsort -unique $signs]
+    if {($best == 0 || $best == $codes - 1) && [llength $unique] == 1 && $unique != 0} {
         set converged 0
     }
     return [dict create code $best mismatch $best_mismatch converged $converged charges $charges]
