@@ -5,16 +5,17 @@ fullscale bench: mean electrode current of each full-scale phase
 
 * The supply ramps up in 1 us from an all-zero start (uic), because the
 * channel's operating point with its switches open fails to converge at
-* ff_cold_high. The channel then idles with SHORT until 9 us, so the
-* electrode starts discharged, and the standard pulse follows: 100 us
-* cathodic, 10 us gap, 100 us anodic, 100 us with SHORT.
+* ff_cold_high, and IREF follows once the supply is up. The channel then
+* idles with SHORT until 9 us, so the electrode starts discharged, and the
+* standard pulse follows: 100 us cathodic, 10 us gap, 100 us anodic and
+* 100 us with SHORT.
 XDUT VDD VSS IREF EN CODE0 CODE1 CODE2 CODE3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + ANODIC CATHODIC SHORT E1 E2 stim_channel
 
 * Supply, reference and codes
 VDD   VDD      0 PWL(0 0 1u {vdd})
 VSS   VSS      0 0
-IREF  VDD      IREF 2.56u
+IREF  VDD      IREF PWL(0 0 1u 0 2u 2.56u)
 VEN   EN       0 {vdd}
 VC0   CODE0    0 {vdd}
 VC1   CODE1    0 {vdd}

@@ -125,7 +125,7 @@ proc calibrate::reach {measure charges} {
 # discharges the electrode, and 5 us after the anodic phase so that its
 # falling edge is counted. The supply ramps up from an all-zero start (uic),
 # because the channel's operating point with its switches open fails to
-# converge at ff_cold_high.
+# converge at ff_cold_high, and IREF follows once the supply is up.
 proc calibrate::deck {path header netlist} {
     set file [open $path w]
     puts $file "calibrate: one biphasic full-scale pulse"
@@ -135,7 +135,7 @@ proc calibrate::deck {path header netlist} {
 + ANODIC CATHODIC SHORT E1 E2 stim_channel
 VDD   VDD      0 PWL(0 0 1u {vdd})
 VSS   VSS      0 0
-IREF  VDD      IREF 2.56u
+IREF  VDD      IREF PWL(0 0 1u 0 2u 2.56u)
 VEN   EN       0 {vdd}
 VC0   CODE0    0 {vdd}
 VC1   CODE1    0 {vdd}
@@ -156,9 +156,10 @@ CE    EC       E2 100n
     close $file
 }
 
-proc calibrate::start {deck} {
+proc calibrate::start {path} {
     variable pipe
-    set pipe [open "|ngspice -p [list $deck] 2>@1" r+]
+    variable deck $path
+    set pipe [open "|ngspice -p [list $path] 2>@1" r+]
     fconfigure $pipe -buffering line
     return [command {echo CALIBRATE ready 1}]
 }
@@ -192,11 +193,12 @@ proc calibrate::stop {} {
 }
 
 # One pulse at a trim code and a DAC code; returns {anodic cathodic} in C.
-# A transient that stops with too small a time step is run again with a
-# smaller maximum step, because the channel's transients fail at random
-# phase edges at a 1 us step; any other ngspice error ends the search.
+# A transient that stops with too small a time step is run again in a fresh
+# ngspice with a smaller maximum step, because the channel's transients fail
+# at random phase edges at a 1 us step; any other error ends the search.
 proc calibrate::simulate {vdd dac code} {
     variable steps
+    variable deck
     foreach step $steps {
         if {![catch {pulse $vdd $dac $code $step} charges]} {
             return $charges
@@ -205,6 +207,8 @@ proc calibrate::simulate {vdd dac code} {
             error $charges
         }
         puts "calibrate: trim code $code, DAC code $dac stopped at a $step step; run again at a smaller step"
+        stop
+        start $deck
     }
 }
 
