@@ -7,7 +7,7 @@ namespace eval calibrate {
     variable pipe         ""
     variable transients   0
     variable limit        30
-    variable steps        {1u 0.2u 0.05u}
+    variable steps        {1u 0.2u 0.05u 0.01u}
 }
 
 # ----------------------------------------------------------------------------
