@@ -10,11 +10,10 @@ The design review of the channel plan worked concrete failing cases against the 
 Its seven findings in section 1 and its note on the amplifiers in section 2 are the eight rows of Table 1.
 The plan (architecture) carries each fix in the section that the table names.
 
-So far the project has built only the first cells of the primitive library.
-These are the device rows, the guard rings and the mirror-array generator with the DAC array cell dac_array and its bench dac_ratio, signed off by ``signoff run signoff/primitives.toml``.
-The channel netlist, its layout, the calibration routine and the guard-ring check do not exist yet, and each is pending on the project's pending list.
-For nearly every row the covering test is therefore planned and not built yet, and the last column says what it waits for.
-No channel bench has been run for this table.
+The primitive library is built and signed off by ``signoff run signoff/primitives.toml``.
+The channel's schematic channel/stim_channel.spice, its benches and the calibration routine calibrate/calibrate.tcl are built, and ``signoff run signoff/stim_channel.toml`` holds every row of the specification to the schematic.
+The channel's layout and the guard-ring check are not built yet, and each is pending on the project's pending list.
+The last column names the project's notes by their titles, DAC linearity of the stimulator channel (the linearity note), Channel runs (the channel runs note) and Conveyor mirrors (the conveyor mirrors note).
 
 Table 1 gives the findings in the order of the design review.
 
@@ -33,31 +32,31 @@ Table 1 gives the findings in the order of the design review.
      - Blocks the rows dnl, inl, dnl_mc and inl_mc.
      - The linearity bench loads E1 and E2 with 1 kOhm alone. Its full-scale current is compared once with the figure of the fullscale bench (architecture, section 3.3).
      - The linearity bench on the schematic, and the single comparison of its full-scale current with the fullscale bench.
-     - Not built. The channel netlist does not exist yet.
+     - Run on the schematic. The linearity bench loads E1 and E2 with 1 kOhm alone. Its full-scale currents agree with the fullscale bench's within 0.06 % at every corner, against the 1 % that the finding asks for (the linearity note, section 5). The layout is not drawn, so the rows stay pending.
    * - 2
      - At the five corners the untrimmed mismatch is only the polarity mirror's offset of +0.5 % to +0.8 %. Calibration stays under 2 % even with a trim unit of zero width, so the fault trim_unit_missized cannot fail a corner row.
      - Blocks a fault that the specification names.
      - The fault is held to the Monte Carlo row mismatch_mc. The locked rows trim_down and trim_up require at least 8 % of reach each way at every corner (architecture, section 4.3).
      - The fault trim_unit_missized in ``signoff/stim_channel.toml``, which must fail the row mismatch_mc. The rows trim_down and trim_up of the calibrate bench.
-     - Not built. The channel netlist and the calibration routine do not exist yet.
+     - Run on the schematic. The calibrate bench gives a trim reach of 10.0 % down and 9.37 % up at every corner (the channel runs note). The fault trim_unit_missized is not built and stays pending.
    * - 3
      - The first trim law asked for MXP, MOP and the trim LSB in the ratio 1 to 9.04 to 0.06. As unit devices this needs 595 units in one centroid, or a ratio that is not an integer.
      - Risk to area, matching and CI time.
      - The trim step is 1/160 = 0.625 %. MXP is 16 units, MOP is 144 units and the trim groups are 1, 2, 4, 8 and 16 units. The array has 191 units and a trim range of -10.0 % to +9.4 % (architecture, section 3.1).
      - The source mirror array at channel size, signed off in ``signoff/primitives.toml``.
-     - Partly served. The mirror-array generator exists. It accepts integer group ratios only and refuses groups that cannot share one centre. The source mirror array at channel size is not built yet and is planned for a later issue.
+     - Served. The source mirror array at channel size, source_mirror, is signed off in signoff/primitives.toml with 191 units and its trim groups (the conveyor mirrors note).
    * - 4
      - In Monte Carlo, MXN at 10/2 into MON at 100/2 with 9.6 uA gave 1.41 % to 1.46 % against the planned 0.7 %. Four standard deviations plus offsets then passed the old trim top of +9.0 %.
      - Risk to the row mismatch_mc.
      - MXN is drawn at 20/4 and MON at 200/4, for about 0.75 %. The total is about 1.2 %, and four standard deviations plus offsets come to about 5.7 %, inside the new range (architecture, section 4.3).
      - The row mismatch_mc, and the untrimmed mismatch of the 40 Monte Carlo samples as printed by the calibrate bench. The plan (architecture, section 5) does not yet list the untrimmed mismatch among the routine's figures, so the routine must add it.
-     - Not built. The channel netlist and the calibration routine do not exist yet.
+     - Run on the schematic. In 40 Monte Carlo samples of the fullscale bench the untrimmed mismatch, sink minus source, has a mean of +0.65 % and a standard deviation of 1.08 % over the 36 samples that ran, inside the plan's 1.2 % (the channel runs note, section 5). The calibrate bench prints it per sample as untrimmed_pct.
    * - 5
      - A transient of a 200-device stand-in took 3.5 s to 11.5 s at a 0.1 us step, and one operating point took 0.74 s with start-up. With the fault on the Monte Carlo row, the CI estimate came to about 69 minutes on 2 cores, past the 60-minute limit.
      - Risk to the 60-minute limit.
      - Each calibration search uses one ngspice process in pipe mode. The calibration pulse drops its shorting interval and lasts 210 us. Transients use a 1 us maximum step with the edges as breakpoints, and the linearity codes share one process. The revised estimate is 45 minutes (architecture, sections 5 and 10).
      - The bench times that the CI log prints.
-     - Not built. The channel benches whose times the budget counts do not exist yet.
+     - Measured. One 330 us transient of the schematic takes about 8.5 s of one core against the plan's 4 s, and a whole run of signoff/stim_channel.toml took 55 minutes of CPU on 8 cores. CI prints the time of each step.
    * - 6
      - With a 10 nF electrode, E1 sits at -0.96 V after a full-scale cathodic phase. The n+ drains of SC and SS then inject electrons, and a p+ ring cannot collect them.
      - Risk that no row of the specification covers.
@@ -69,13 +68,13 @@ Table 1 gives the findings in the order of the design review.
      - Risk with no binding row.
      - The stretch row mismatch_code1 measures it with the full-scale trim code. A keep-alive current in MXP and MXN between phases is the planned remedy once the binding rows are met (architecture, section 4.5).
      - The stretch row mismatch_code1, from the figure mismatch_code1_pct of the calibrate bench.
-     - Not built. The channel netlist and the calibration routine do not exist yet.
+     - Run on the schematic. Keep-alive currents of about 80 nA now hold MXP and the polarity mirror biased between phases, as the plan's section 4.5 proposes. The calibrate bench's mismatch_code1_pct lies between 0.55 % and 0.89 % at the corners.
    * - 8
      - In one trial run a simple five-transistor amplifier with an NMOS input could not pull the gate of MCP low enough. The plan names no amplifier topology, so no fault of the plan was shown (design review, section 2).
      - Noted without a fault shown.
      - No fix yet, because the amplifiers are not designed. Their output range over the cascode gate's range and their loop stability with the real cascode sizes are left to the design.
      - A run of each amplifier's output range over its cascode gate's range, and a loop stability run with the real cascode sizes. The plan names no bench for these yet.
-     - Not built. The amplifiers and the channel netlist do not exist yet.
+     - Run on the schematic. Each amplifier is a two-stage Miller amplifier whose output swings to within 11 mV of either rail. The sink loop's phase margin is 70 to 71 degrees, and the source loop's 44 to 49 degrees, 44.1 degrees at ff_cold_high with the electrode at 0.1 V (the channel runs note, section 4).
 
 2 Cases from a second review of the plan
 ----------------------------------------

@@ -43,6 +43,8 @@ cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-
 
 channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the primitive cells' schematics from cells/ and adds the channel's own blocks, which are the bias, the two conveyor amplifiers, the steering switches and the control logic. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw. The channel's layout is not drawn yet, so `signoff run signoff/stim_channel.toml` holds every row of the specification to the schematic, and each row stays on the pending list with its best figure.
 
+The benches in benches/ print the figures that the rows name. The calibration routine calibrate/calibrate.tcl is the bench calibrate: it drives one ngspice process in pipe mode through a successive-approximation search of the trim code and prints the calibrated charge mismatch, the trim code and the trim's reach. The channel's transients start from a supply ramp instead of an operating point, because the operating point of the idle channel does not converge at ff_cold_high.
+
 ## 4 Layout of the project
 
 | Folder | Contents |
@@ -50,6 +52,7 @@ channel/stim_channel.spice is the channel's hand-written schematic. It instantia
 | lib/aalvo | the Magic Tcl package |
 | cells | the build script of the signed-off cells and their schematics |
 | channel | the channel's schematic |
+| calibrate | the calibration routine |
 | benches | ngspice decks that signoff runs on the extracted cells |
 | checks | the project's own checks, such as the common-centroid check |
 | signoff | sign-off configurations, the locked limits and the pending list |
