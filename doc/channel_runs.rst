@@ -676,3 +676,43 @@ With the schematic of commit 7eebb71 other solver settings moved the failures wi
 Over the five corners of the compliance bench these were ``reltol=1e-4``, a maximum step of 0.5 us or 0.2 us, a first step of 0.05 us, ``itl4=200`` with ``abstol=1e-11``, ``chgtol=1e-16``, and ``rshunt=1e8`` and ``1e6``.
 On the run of code 8 into 1 kOhm at tt alone, ``method=trap``, ``maxord=2``, ``gmin=1e-10`` and ``rshunt`` of 1e15, 1e12 and 1e9 failed as well.
 Holding the amplifier outputs off the rails between phases, by a keep-alive current in MOP and MON or by clamps, would remove the large step that each phase now starts with, and is the remedy that this suggests.
+
+Parking switches that tied SRC and SNK to the far rails between phases, so that MOP's and MON's keep-alive currents flow and both amplifiers stay in regulation, were tried on the schematic after commit 70dd028.
+The fullscale bench then stopped with "Timestep too small" at four corners instead of none, so the parking switches were taken out again and the channel keeps its amplifiers at the rails between phases.
+The calibration routine runs a stopped transient again in a fresh ngspice at a maximum step of 0.2 us, 0.05 us and 0.01 us, and with that it finished at every corner and in all 40 samples of the run of section 9.
+
+8 Mean phase current against the capacitor's charge
+---------------------------------------------------
+
+The fullscale bench reports the mean E1 current over the settled part of each phase, from 20 us after the phase starts to its end.
+That figure was compared once with the change of the electrode capacitor's voltage over the same 80 us, times 100 nF.
+The comparison used the fullscale deck of the run of section 9 at tt, with four more measures of the capacitor's voltage, run by hand with ngspice.
+Table 12 gives both figures and the hand estimate from the plan, ten times the DAC current of 9.6 uA and the keep-alive current of about 80 nA in MXP and in the polarity mirror.
+
+.. list-table:: Table 12. Mean phase current at tt, fullscale bench
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Phase
+     - Mean of I(E1) (uA)
+     - C dV / dt (uA)
+     - 10 (9.6 uA + 80 nA) (uA)
+   * - Anodic, source
+     - 96.8101
+     - 96.8101
+     - 96.8
+   * - Cathodic, sink
+     - 97.5304
+     - 97.5302
+     - 96.8
+
+The two simulated figures agree to 0.2 nA in both phases, with the sign of each phase as the bench reports it.
+The sink's 0.7 % above the hand estimate is the polarity mirror's offset, which the conveyor mirrors note gives as +0.68 %.
+
+9 Whole sign-off run
+--------------------
+
+``signoff run signoff/stim_channel.toml`` on the commit that added this section took 8 minutes 16 seconds on 8 cores, with 59 minutes of CPU.
+Every bench ran at the five corners, and linearity and calibrate ran the 40 Monte Carlo samples that the rows dnl_mc, inl_mc and mismatch_mc ask for.
+Every row was measured on the schematic except compliance_code8, whose code 8 transient into 1 kOhm stopped at ff_cold_high, sf and fs.
+The pending list gives each row's worst figure from that run.
