@@ -81,7 +81,7 @@ Table 1 gives the findings in the order of the design review.
 
 A second review read the plan and the specification without simulating.
 Table 2 gives its cases that hold for the plan.
-Each waits for the channel netlist, so no run has shown it yet.
+The channel's schematic now exists, and the state of each case names the run that covers it.
 The locked pending list takes no new rows but those of the sign-off tool, so each case is carried here and by the channel's rows that are already pending.
 
 .. list-table:: Table 2. Cases of the second review
@@ -95,4 +95,4 @@ The locked pending list takes no new rows but those of the sign-off tool, so eac
    * - 1
      - No planned bench drives SHORT, EN low or both phases at once (architecture, sections 3.4 and 8). An inverted SHORT decode in schematic and layout alike stays clean in LVS and passes every row. It leaves about 0.9 nC on the electrode, because the calibrate bench integrates only inside the phases.
      - The channel gets a transient bench on its extracted netlist that steps through every state of Table 3.4 of the plan, with both phases high and EN falling in mid-phase. It checks each switch state, that HV and HG are never closed together, the charge moved in the gap, and the discharge under SHORT.
-     - Not built. The channel netlist, its control logic and the bench do not exist yet.
+     - Built on the schematic. The bench benches/states.sp checks 15 states at tt and finds none wrong, no overlap of HV and HG, a break-before-make gap of 4.8 ns, 0.0005 nC moved in the gap and 0.29 mV left after SHORT. The test tests/states.test runs it and also plants two bugs in copies of the schematic. With SHORT inverted it finds 8 wrong states and 0.89 nC moved in the gap, and without the interlock 17 wrong states. It runs in the test suite, because a row of the project's configuration would stay open until the layout exists and the locked pending list takes no new rows. The bench runs at a 0.1 us maximum step with 1 ns control edges, because at 1 us and 10 ns ngspice stopped in 5 of 9 runs. It also shows CASN rising to 4.7 V, 1.4 V above VDD, at the start of each cathodic phase, which is a gate stress that the channel's next revision must remove.
