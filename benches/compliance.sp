@@ -9,7 +9,9 @@ compliance bench: current change from 1 kOhm to 25 kOhm at codes 8 and 15
 * idles with SHORT until 9 us, so the electrode starts discharged, and the
 * standard pulse follows: 100 us cathodic, 10 us gap, 100 us anodic, 100 us
 * with SHORT. Each transient stops 5 us after the anodic phase, because the
-* shorting interval carries no figure.
+* shorting interval carries no figure. The maximum step is 0.1 us and the
+* control edges take 1 ns: at 1 us and 10 ns ngspice stopped with 'Timestep
+* too small' at three of the five corners.
 .param load = 1k
 
 XDUT VDD VSS IREF EN CODE0 CODE1 CODE2 CODE3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
@@ -31,9 +33,9 @@ VT3   TRIM3    0 0
 VT4   TRIM4    0 {vdd}
 
 * Pulse
-VCAT  CATHODIC 0 PWL(0 0 10u 0 10.01u {vdd} 110u {vdd} 110.01u 0)
-VAN   ANODIC   0 PWL(0 0 120u 0 120.01u {vdd} 220u {vdd} 220.01u 0)
-VSH   SHORT    0 PWL(0 {vdd} 9u {vdd} 9.01u 0 220.02u 0 220.03u {vdd} 320u {vdd} 320.01u 0)
+VCAT  CATHODIC 0 PWL(0 0 10u 0 10.001u {vdd} 110u {vdd} 110.001u 0)
+VAN   ANODIC   0 PWL(0 0 120u 0 120.001u {vdd} 220u {vdd} 220.001u 0)
+VSH   SHORT    0 PWL(0 {vdd} 9u {vdd} 9.001u 0 220.02u 0 220.021u {vdd} 320u {vdd} 320.001u 0)
 
 * Electrode, current positive out of E1
 VE1   E1       EM 0
@@ -52,7 +54,7 @@ reset
 alter VC0 dc = 0
 alter VC1 dc = 0
 alter VC2 dc = 0
-tran 0.1u 225u 0 1u uic
+tran 0.1u 225u 0 0.1u uic
 meas tran finish   find i(VE1) at=222u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
@@ -65,7 +67,7 @@ reset
 alter VC0 dc = 0
 alter VC1 dc = 0
 alter VC2 dc = 0
-tran 0.1u 225u 0 1u uic
+tran 0.1u 225u 0 0.1u uic
 meas tran finish   find i(VE1) at=222u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
@@ -75,7 +77,7 @@ set code8_anodic_high   = "$&anodic"
 * Code 15 into 1 kOhm
 alterparam load = 1k
 reset
-tran 0.1u 225u 0 1u uic
+tran 0.1u 225u 0 0.1u uic
 meas tran finish   find i(VE1) at=222u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
@@ -85,7 +87,7 @@ set fullscale_anodic_low   = "$&anodic"
 * Code 15 into 25 kOhm
 alterparam load = 25k
 reset
-tran 0.1u 225u 0 1u uic
+tran 0.1u 225u 0 0.1u uic
 meas tran finish   find i(VE1) at=222u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u

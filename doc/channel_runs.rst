@@ -715,4 +715,6 @@ The sink's 0.7 % above the hand estimate is the polarity mirror's offset, which 
 ``signoff run signoff/stim_channel.toml`` on the commit that added this section took 8 minutes 16 seconds on 8 cores, with 59 minutes of CPU.
 Every bench ran at the five corners, and linearity and calibrate ran the 40 Monte Carlo samples that the rows dnl_mc, inl_mc and mismatch_mc ask for.
 Every row was measured on the schematic except compliance_code8, whose code 8 transient into 1 kOhm stopped at ff_cold_high, sf and fs.
+The compliance bench has since run at a 0.1 us maximum step with 1 ns control edges, the settings of the switch-state bench, and then met compliance_code8 at every corner, worst 0.400 % at ff_cold_high, and the stretch row compliance_fullscale, worst 0.893 % at ss_hot_low.
+That run was ``signoff sim signoff/stim_channel.toml compliance --schematic --samples 0`` on the commit that changed the bench.
 The pending list gives each row's worst figure from that run.
