@@ -38,6 +38,24 @@ proc aalvo::check_device {command type finger_width length {width_name width} {l
     return [list $width_nm $length_nm]
 }
 
+# Checks a total width over its fingers and a length; returns the finger
+# width and the length in nm. A width out of range is named as a total.
+proc aalvo::check_fingers {command type width fingers length {width_name width} {length_name length} {over ""}} {
+    if {$over eq ""} {
+        set over "$fingers fingers"
+    }
+    set finger_width [expr {$width / double($fingers)}]
+    if {[catch {check_device $command $type $finger_width $length $width_name $length_name} sizes]} {
+        if {[string match "*-$width_name *" $sizes]} {
+            set low [expr {[rule finger_width_min] * $fingers / 1000.0}]
+            set high [expr {[rule finger_width_max] * $fingers / 1000.0}]
+            error "$command: option -$width_name is $width um over $over; legal range $low to $high um, each finger on the [microns [rule grid]] um grid"
+        }
+        error $sizes
+    }
+    return $sizes
+}
+
 # Distance from the diffusion edge to the first gate, and between gates.
 proc aalvo::end_space {} {
     return [expr {[rule diff_contact_enclose] + [rule contact] + [rule contact_to_gate]}]
@@ -103,16 +121,7 @@ proc aalvo::device {name args} {
     } $args]
     dict with options {}
     check_count $command fingers $fingers 1 64
-    set finger_width [expr {$width / double($fingers)}]
-    if {[catch {check_device $command $type $finger_width $length} sizes]} {
-        if {[string match "*-width*" $sizes]} {
-            set low [expr {[rule finger_width_min] * $fingers / 1000.0}]
-            set high [expr {[rule finger_width_max] * $fingers / 1000.0}]
-            error "$command: option -width is $width um over $fingers fingers; legal range $low to $high um, each finger on the [microns [rule grid]] um grid"
-        }
-        error $sizes
-    }
-    lassign $sizes wf length_nm
+    lassign [check_fingers $command $type $width $fingers $length] wf length_nm
 
     begin_cell $name
     holds $name $type

@@ -36,16 +36,7 @@ proc aalvo::matched_pair {name args} {
     }
     check_count $command ring $ring 0 2
     set parts [expr {$units * $fingers}]
-    set finger_width [expr {$width / double($parts)}]
-    if {[catch {check_device $command $type $finger_width $length} sizes]} {
-        if {[string match "*-width*" $sizes]} {
-            set low [expr {[rule finger_width_min] * $parts / 1000.0}]
-            set high [expr {[rule finger_width_max] * $parts / 1000.0}]
-            error "$command: option -width is $width um over $units units of $fingers fingers; legal range $low to $high um, each finger on the [microns [rule grid]] um grid"
-        }
-        error $sizes
-    }
-    lassign $sizes wf length_nm
+    lassign [check_fingers $command $type $width $parts $length width length "$units units of $fingers fingers"] wf length_nm
 
     # Core, then the rings around it
     set core $name

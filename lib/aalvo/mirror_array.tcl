@@ -353,16 +353,7 @@ proc aalvo::mirror_array {name args} {
     if {$fingers % 2} {
         error "$command: option -fingers is $fingers; each unit needs an even count so its drains sit inside it, legal range 2 to 16"
     }
-    set finger_width [expr {$width / double($fingers)}]
-    if {[catch {check_device $command $type $finger_width $length} sizes]} {
-        if {[string match "*-width*" $sizes]} {
-            set low [expr {[rule finger_width_min] * $fingers / 1000.0}]
-            set high [expr {[rule finger_width_max] * $fingers / 1000.0}]
-            error "$command: option -width is $width um over $fingers fingers; legal range $low to $high um, each finger on the [microns [rule grid]] um grid"
-        }
-        error $sizes
-    }
-    lassign $sizes wf length_nm
+    lassign [check_fingers $command $type $width $fingers $length] wf length_nm
     set cascode_nm 0
     if {$cascode_length != 0} {
         set cascode_nm [check_length $command cascode_length $cascode_length [rule ${type}_length_min] [rule length_max] " for $type, or 0 for none"]

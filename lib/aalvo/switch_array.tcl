@@ -125,20 +125,6 @@ proc aalvo::switch_inverter {x0 y0 leaves} {
 # Options
 # ----------------------------------------------------------------------------
 
-# Checks one device's total width over its fingers and its length; returns
-# the finger width and length in nm.
-proc aalvo::check_switch_device {command type width fingers length width_name length_name} {
-    set finger_width [expr {$width / double($fingers)}]
-    if {[catch {check_device $command $type $finger_width $length $width_name $length_name} sizes]} {
-        if {[string match "*-$width_name *" $sizes]} {
-            set low [expr {[rule finger_width_min] * $fingers / 1000.0}]
-            set high [expr {[rule finger_width_max] * $fingers / 1000.0}]
-            error "$command: option -$width_name is $width um over $fingers fingers; legal range $low to $high um, each finger on the [microns [rule grid]] um grid"
-        }
-        error $sizes
-    }
-    return $sizes
-}
 
 # ----------------------------------------------------------------------------
 # Generator
@@ -161,7 +147,7 @@ proc aalvo::switch_array {name args} {
     # Unit sizes
     check_count $command fingers $fingers 1 64
     set main [expr {$type eq "gate" ? "nmos" : $type}]
-    lassign [check_switch_device $command $main $width $fingers $length width length] main_wf main_length
+    lassign [check_fingers $command $main $width $fingers $length width length] main_wf main_length
     if {$type ne "gate"} {
         foreach option {pmos_width pmos_length} {
             if {[dict get $options $option] != 0} {
@@ -175,7 +161,7 @@ proc aalvo::switch_array {name args} {
         if {$pmos_length == 0} {
             set pmos_length $length
         }
-        if {[catch {check_switch_device $command pmos $pmos_width $fingers $pmos_length pmos_width pmos_length} sizes]} {
+        if {[catch {check_fingers $command pmos $pmos_width $fingers $pmos_length pmos_width pmos_length} sizes]} {
             error "$sizes, or 0 for the NMOS value"
         }
         lassign $sizes pmos_wf pmos_length_nm
