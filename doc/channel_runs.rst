@@ -686,7 +686,7 @@ The calibration routine runs a stopped transient again in a fresh ngspice at a m
 
 The fullscale bench reports the mean E1 current over the settled part of each phase, from 20 us after the phase starts to its end.
 That figure was compared once with the change of the electrode capacitor's voltage over the same 80 us, times 100 nF.
-The comparison used the fullscale deck of the run of section 9 at tt, with four more measures of the capacitor's voltage, run by hand with ngspice.
+The comparison used the fullscale deck of the run of section 9 at tt, with four more measures of the capacitor's voltage, run with ngspice directly rather than through signoff.
 Table 12 gives both figures and the hand estimate from the plan, ten times the DAC current of 9.6 uA and the keep-alive current of about 80 nA in MXP and in the polarity mirror.
 
 .. list-table:: Table 12. Mean phase current at tt, fullscale bench

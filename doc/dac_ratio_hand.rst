@@ -1,5 +1,5 @@
-DAC ratio error by hand
-=======================
+DAC ratio error and its hand calculation
+========================================
 
 This note compares the ratio error that the bench dac_ratio prints for the DAC array with a hand calculation of the same mirror.
 All figures are for the schematic of dac_array at the typical corner tt (3.3 V, 27 C).
