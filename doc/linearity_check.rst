@@ -2,8 +2,8 @@ DAC linearity of the stimulator channel
 =======================================
 
 This note gives the static DNL and INL of the channel's amplitude DAC, measured at the electrode in both polarities.
-All figures are for the channel schematic channel/stim_channel.spice as of commit 7eebb71, which includes the bias capacitor XCASC.
-XCASC has no DC path, so the linearity figures do not depend on it.
+Sections 2 to 6 give the figures of the channel schematic channel/stim_channel.spice as of commit 7eebb71, which included the bias capacitor XCASC.
+Section 7 gives those of the schematic with the keep-alive bias and without XCASC, which CI now signs off.
 
 1 Method
 --------
@@ -250,3 +250,36 @@ In the transient the capacitor charges by up to 96 mV during the cathodic phase 
 
 One ngspice run of the deck takes 14 s to 20 s on one thread, depending on the corner.
 The corner command of section 3 took 22 s to 24 s of wall time with the five corners in parallel, and the Monte Carlo command of section 4 took 3 min 29 s for 45 runs on 8 cores.
+
+7 Figures of the present schematic
+----------------------------------
+
+The schematic since commit fe702c2 has keep-alive currents of about 80 nA in MXP and in the polarity mirror, and no XCASC.
+The keep-alive currents add the same offset to every code, which the end-point line takes out.
+Table 5 gives the figures of ``signoff run signoff/stim_channel.toml`` on the commit that last changed the compliance bench, and the full-scale currents of ``signoff sim signoff/stim_channel.toml linearity --schematic --samples 0`` and of the same command for fullscale on that schematic.
+
+.. list-table:: Table 5. Linearity of the present schematic
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Worst
+     - Where
+   * - DNL at the corners
+     - 0.01091 LSB
+     - ff_cold_high
+   * - INL at the corners
+     - 0.02512 LSB
+     - ff_cold_high
+   * - DNL over 40 samples
+     - 0.09957 LSB
+     - tt sample 1
+   * - INL over 40 samples
+     - 0.08825 LSB
+     - tt sample 37
+   * - Full-scale sink current, linearity against fullscale
+     - 97.886 uA against 97.828 uA, 0.06 %
+     - ff_cold_high
+
+At every corner the two benches' full-scale currents agree within 0.06 % in both polarities, inside the 1 % that the design review asks for.
+
