@@ -41,7 +41,7 @@ if {[catch {
     # ------------------------------------------------------------------------
 
     set device aalvo::device
-    foreach {case expected name options} {
+    limit_tests device {device} $device {legal range|legal values} {
         length-nmos-low    refused   d_l1  {-type nmos -width 1 -length 0.445}
         length-nmos-inside built     d_l2  {-type nmos -width 1 -length 0.45}
         length-pmos-low    refused   d_l3  {-type pmos -width 1 -length 0.395}
@@ -57,16 +57,6 @@ if {[catch {
         fingers-high       refused   d_f2  {-type nmos -width 20 -length 1 -fingers 65}
         fingers-inside     built     d_f3  {-type nmos -width 19.2 -length 0.45 -fingers 64}
         type-wrong         refused   d_t1  {-type cmos -width 1 -length 1}
-    } {
-        if {$expected eq "refused"} {
-            test device-$case "device $case" -body {
-                refused $name "-[lindex [split $case -] 0].*(legal range|legal values)" $device {*}$options
-            } -result refused
-        } else {
-            test device-$case "device $case" -body {
-                builds $name $device {*}$options
-            } -result built
-        }
     }
 
     test device-width-missing {a missing option is named} -body {
@@ -91,7 +81,7 @@ if {[catch {
 
     aalvo::device ring_core -type nmos -width 2 -length 1 -fingers 2
     set ring aalvo::guard_ring
-    foreach {case expected name options} {
+    limit_tests ring {guard ring} $ring {legal range|legal values|must be 1 to 1000} {
         width-low        refused  r_w1  {-type ptap -box {0 0 5 5} -width 0.295}
         width-low-inside built    r_w2  {-type ptap -box {0 0 5 5} -width 0.3}
         width-high       refused  r_w3  {-type ntap -box {0 0 5 5} -width 2.005}
@@ -103,16 +93,6 @@ if {[catch {
         box-small-inside built    r_b2  {-type ptap -box {0 0 1 1}}
         box-large        refused  r_b3  {-type ptap -box {0 0 1000.005 5}}
         type-wrong       refused  r_t1  {-type ntub -box {0 0 5 5}}
-    } {
-        if {$expected eq "refused"} {
-            test ring-$case "guard ring $case" -body {
-                refused $name "-[lindex [split $case -] 0].*(legal range|legal values|must be 1 to 1000)" $ring {*}$options
-            } -result refused
-        } else {
-            test ring-$case "guard ring $case" -body {
-                builds $name $ring {*}$options
-            } -result built
-        }
     }
 
     test ring-type-missing {a missing type is named} -body {
@@ -144,7 +124,7 @@ if {[catch {
     # ------------------------------------------------------------------------
 
     set mirror aalvo::mirror_array
-    foreach {case expected name options} {
+    limit_tests mirror {mirror array} $mirror {legal range|legal values|give 2 to 8 groups|must be odd} {
         length-low        refused  m_l1  {-type nmos -width 1 -length 0.445 -ratios {1 2}}
         length-inside     built    m_l2  {-type nmos -width 1 -length 0.45 -ratios {1 2}}
         length-high       refused  m_l3  {-type pmos -width 1 -length 10.005 -ratios {1 2}}
@@ -170,17 +150,6 @@ if {[catch {
         cascode_length-in  built   m_c2  {-type nmos -width 1 -length 1 -ratios {1 2} -cascode_length 0.45}
         cascode_length-hi  refused m_c3  {-type pmos -width 1 -length 1 -ratios {1 2} -cascode_length 10.005}
         type-wrong        refused  m_t1  {-type bjt -width 1 -length 1 -ratios {1 2}}
-    } {
-        set option [lindex [split $case -] 0]
-        if {$expected eq "refused"} {
-            test mirror-$case "mirror array $case" -body {
-                refused $name "-$option .*(legal range|legal values|give 2 to 8 groups|must be odd)" $mirror {*}$options
-            } -result refused
-        } else {
-            test mirror-$case "mirror array $case" -body {
-                builds $name $mirror {*}$options
-            } -result built
-        }
     }
 
     test mirror-two-odd {two odd groups cannot share one centre} -body {
@@ -236,7 +205,7 @@ if {[catch {
     # ------------------------------------------------------------------------
 
     set pair aalvo::matched_pair
-    foreach {case expected name options} {
+    limit_tests pair {matched pair} $pair {legal range|legal values} {
         length-low        refused  p_l1  {-type nmos -width 2 -length 0.445}
         length-inside     built    p_l2  {-type nmos -width 2 -length 0.45}
         length-pmos-low   refused  p_l3  {-type pmos -width 2 -length 0.395}
@@ -259,17 +228,6 @@ if {[catch {
         ring-inside       built    p_r3  {-type pmos -width 4 -length 1 -ring 2}
         pattern-wrong     refused  p_p1  {-type nmos -width 4 -length 1 -pattern abab}
         type-wrong        refused  p_t1  {-type npn -width 4 -length 1}
-    } {
-        set option [lindex [split $case -] 0]
-        if {$expected eq "refused"} {
-            test pair-$case "matched pair $case" -body {
-                refused $name "-$option .*(legal range|legal values)" $pair {*}$options
-            } -result refused
-        } else {
-            test pair-$case "matched pair $case" -body {
-                builds $name $pair {*}$options
-            } -result built
-        }
     }
 
     test pair-width-missing {a missing option is named} -body {

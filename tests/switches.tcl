@@ -41,7 +41,7 @@ if {[catch {
     # ------------------------------------------------------------------------
 
     set switches aalvo::switch_array
-    foreach {case expected name options} {
+    limit_tests switch {switch array} $switches {legal range|legal values|legal value|give 1 to 16} {
         type-wrong           refused  s_t1  {-type cmos -width 1 -length 1 -weights {1}}
         width-low            refused  s_w1  {-type nmos -width 0.295 -length 1 -weights {1}}
         width-low-inside     built    s_w2  {-type nmos -width 0.3 -length 1 -weights {1}}
@@ -79,17 +79,6 @@ if {[catch {
         ring-low             refused  s_r1  {-type nmos -width 1 -length 1 -weights {1} -ring -1}
         ring-high            refused  s_r2  {-type nmos -width 1 -length 1 -weights {1} -ring 3}
         ring-high-inside     built    s_r3  {-type pmos -width 1 -length 1 -weights {1 2} -ring 2}
-    } {
-        set option [lindex [split $case -] 0]
-        if {$expected eq "refused"} {
-            test switch-$case "switch array $case" -body {
-                refused $name "-$option .*(legal range|legal values|legal value|give 1 to 16)" $switches {*}$options
-            } -result refused
-        } else {
-            test switch-$case "switch array $case" -body {
-                builds $name $switches {*}$options
-            } -result built
-        }
     }
 
     test switch-weights-missing {a missing option is named} -body {

@@ -161,6 +161,15 @@ proc aalvo::check_count {command name value low high} {
     return $value
 }
 
+# A count that must also be even, with the reason in the message.
+proc aalvo::check_even {command name value low high reason} {
+    check_count $command $name $value $low $high
+    if {$value % 2} {
+        error "$command: option -$name is $value; $reason, legal range $low to $high"
+    }
+    return $value
+}
+
 # ----------------------------------------------------------------------------
 # Painting
 # ----------------------------------------------------------------------------

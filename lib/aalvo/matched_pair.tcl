@@ -26,14 +26,8 @@ proc aalvo::matched_pair {name args} {
     dict with options {}
 
     # Sizes
-    check_count $command units $units 2 32
-    if {$units % 2} {
-        error "$command: option -units is $units; each device needs an even count to share the centre, legal range 2 to 32"
-    }
-    check_count $command fingers $fingers 2 16
-    if {$fingers % 2} {
-        error "$command: option -fingers is $fingers; each unit needs an even count so its drains sit inside it, legal range 2 to 16"
-    }
+    check_even $command units $units 2 32 "each device needs an even count to share the centre"
+    check_even $command fingers $fingers 2 16 "each unit needs an even count so its drains sit inside it"
     check_count $command ring $ring 0 2
     set parts [expr {$units * $fingers}]
     lassign [check_fingers $command $type $width $parts $length width length "$units units of $fingers fingers"] wf length_nm

@@ -349,10 +349,7 @@ proc aalvo::mirror_array {name args} {
     dict with options {}
 
     # Unit and cascode sizes
-    check_count $command fingers $fingers 2 16
-    if {$fingers % 2} {
-        error "$command: option -fingers is $fingers; each unit needs an even count so its drains sit inside it, legal range 2 to 16"
-    }
+    check_even $command fingers $fingers 2 16 "each unit needs an even count so its drains sit inside it"
     lassign [check_fingers $command $type $width $fingers $length] wf length_nm
     set cascode_nm 0
     if {$cascode_length != 0} {

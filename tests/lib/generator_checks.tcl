@@ -33,3 +33,23 @@ proc builds {name command args} {
     }
     return built
 }
+
+# One test for each row of a table of option limits. A refused case must
+# name its option, taken from the case name, with one of the messages.
+proc limit_tests {prefix label command messages cases} {
+    foreach {case expected name options} $cases {
+        set option [lindex [split $case -] 0]
+        switch -- $expected {
+            refused {
+                set body [list refused $name "-$option .*($messages)" $command {*}$options]
+            }
+            built {
+                set body [list builds $name $command {*}$options]
+            }
+            default {
+                error "limit_tests: case $case expects '$expected', not refused or built"
+            }
+        }
+        uplevel 1 [list test $prefix-$case "$label $case" -body $body -result $expected]
+    }
+}
