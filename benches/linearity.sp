@@ -3,35 +3,21 @@ linearity bench: DC electrode current of every code in both polarities
 * linearity.sp    static DAC currents into 1 kOhm alone
 * ----------------------------------------------------------------------------
 
-* The electrode is 1 kOhm without its capacitor, which would block the DC
-* current. Each operating point writes a line 'anodic_3 = 1.92e-05' to
-* linearity_currents.txt in the run's folder, for benches/linearity.py.
-XDUT VDD VSS IREF EN CODE0 CODE1 CODE2 CODE3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ ANODIC CATHODIC SHORT E1 E2 stim_channel
+* Each point writes a line 'anodic_3 = 1.92e-05' to linearity_currents.txt
+* in the run's folder, for benches/linearity.py. The code sources of the
+* hook-up are set by alter and swept, which is faster than a reset for
+* each of the 32 points.
+.include $ROOT/benches/hookup.spice
 
-* Supply, reference and trim
-VDD   VDD      0 {vdd}
-VSS   VSS      0 0
-IREF  VDD      IREF 2.56u
+* A 1 mOhm bypass across the electrode capacitor, which would block the DC
+* current; the hook-up's resistor of 1 kOhm stays.
+RBY   EC       E2 1m
+
+* Phase and SHORT, set by the loop below
 VEN   EN       0 {vdd}
-VT0   TRIM0    0 0
-VT1   TRIM1    0 0
-VT2   TRIM2    0 0
-VT3   TRIM3    0 0
-VT4   TRIM4    0 {vdd}
 VSH   SHORT    0 0
-
-* Code and phase, set by the loop below
-VC0   CODE0    0 0
-VC1   CODE1    0 0
-VC2   CODE2    0 0
-VC3   CODE3    0 0
 VAN   ANODIC   0 0
 VCAT  CATHODIC 0 0
-
-* Electrode, current positive out of E1
-VE1   E1       EM 0
-RE    EM       E2 1k
 
 * Nodes of the idle conveyor half can lack a DC path, and without a shunt
 * some operating points then fail. 1 TOhm to ground on every node moves each
@@ -60,31 +46,37 @@ foreach anodic_level $high 0
     alter VCAT dc = $high
   end
 
-  * Codes 0 to 15
+  * Codes 0 to 15, four at a time
+  * A DC sweep of the two low bits starts each point from the last one,
+  * where a separate operating point would start from zero and need gmin
+  * stepping each time, three times as long.
   let code = 0
   foreach bit3 0 $high
     foreach bit2 0 $high
-      foreach bit1 0 $high
-        foreach bit0 0 $high
-          alter VC3 dc = $bit3
-          alter VC2 dc = $bit2
-          alter VC1 dc = $bit1
-          alter VC0 dc = $bit0
+      alter VC3 dc = $bit3
+      alter VC2 dc = $bit2
 
-          * Old plots go first, so that a failed op leaves no current to
-          * write and stops the run with an error instead.
-          destroy all
-          op
-          let {$phase}_{$&code} = i(VE1)
-          print {$phase}_{$&code} >> linearity_currents.txt
+      * Old plots go first, so that a failed sweep leaves no current to
+      * write and stops the run with an error instead.
+      destroy all
+      dc VC0 0 $high $high VC1 0 $high $high
+      let current = i(VE1)
+      if length(current) ne 4
+        echo "linearity: the sweep gave $&length(current) points, not 4"
+        quit 1
+      end
+      let point = 0
+      while point < 4
+        let {$phase}_{$&code} = current[point]
+        print {$phase}_{$&code} >> linearity_currents.txt
 
-          * Full scale
-          if code = 15
-            let fullscale = $sign * i(VE1) * 1e6
-            echo "$figure = $&fullscale"
-          end
-          let code = code + 1
+        * Full scale
+        if code = 15
+          let fullscale = $sign * current[point] * 1e6
+          echo "$figure = $&fullscale"
         end
+        let code = code + 1
+        let point = point + 1
       end
     end
   end

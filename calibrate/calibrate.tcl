@@ -4,10 +4,14 @@
 
 namespace eval calibrate {
     variable codes        32
+    variable middle       16
     variable pipe         ""
-    variable transients   0
-    variable limit        30
+    variable deck         ""
     variable steps        {1u 0.2u 0.05u 0.01u}
+
+    # Simulations, retries not counted
+    variable transients   0
+    variable limit        7
 }
 
 # ----------------------------------------------------------------------------
@@ -52,64 +56,94 @@ proc calibrate::figure {text name} {
 # Search
 # ----------------------------------------------------------------------------
 
-# Successive approximation from the MSB for the largest trim code whose
-# anodic charge stays at or under the cathodic one, then the better of that
-# code and the next. Measure is a command prefix that takes a trim code and
+# The source charge grows by one unit of its 160-unit array with each trim
+# step and the sink charge does not move, so the anodic excess is close to
+# linear in the code. Measure is a command prefix that takes a trim code and
 # returns {anodic cathodic}; each code is measured once.
 proc calibrate::search {measure} {
     variable codes
+    variable middle
+    set last    [expr {$codes - 1}]
     set charges [dict create]
-    set code 0
-    for {set bit [expr {$codes / 2}]} {$bit >= 1} {set bit [expr {$bit / 2}]} {
-        set try [expr {$code | $bit}]
-        lassign [measured $measure $try charges] anodic cathodic
-        if {$anodic <= $cathodic} {
-            set code $try
-        }
+
+    # Middle code, then the end toward balance
+    set excess [excess $measure $middle charges]
+    if {$excess == 0} {
+        return [chosen $charges 1]
+    }
+    set end        [expr {$excess > 0 ? 0 : $last}]
+    set end_excess [excess $measure $end charges]
+    if {[sign $end_excess] == [sign $excess]} {
+        lassign [dict get $charges $end] anodic cathodic
+        return [dict create code $end mismatch [mismatch $anodic $cathodic] converged 0 charges $charges]
     }
 
-    # Last code against its neighbour above
-    set best $code
+    # Interpolated code
+    set position [expr {$middle + ($end - $middle) * $excess / ($excess - $end_excess)}]
+    set code     [expr {round($position)}]
+    set side     [sign [excess $measure $code charges]]
+
+    # Neighbour toward the sign change, and at most one step more
+    if {$side != 0} {
+        set next $code
+        for {set step 0} {$step < 2} {incr step} {
+            set next [expr {$next - $side}]
+            if {$next < 0 || $next > $last} {
+                break
+            }
+            if {[sign [excess $measure $next charges]] != $side} {
+                break
+            }
+        }
+    }
+    return [chosen $charges 1]
+}
+
+proc calibrate::sign {value} {
+    return [expr {($value > 0) - ($value < 0)}]
+}
+
+# Anodic less cathodic charge at a code, measured once and checked
+proc calibrate::excess {measure code charges_name} {
+    upvar 1 $charges_name charges
     lassign [measured $measure $code charges] anodic cathodic
-    set best_mismatch [mismatch $anodic $cathodic]
-    if {$code + 1 < $codes} {
-        lassign [measured $measure [expr {$code + 1}] charges] anodic cathodic
-        set next [mismatch $anodic $cathodic]
-        if {$next < $best_mismatch} {
-            set best [expr {$code + 1}]
-            set best_mismatch $next
-        }
-    }
-
-    # The search has met the balance point unless every sign agreed; an
-    # exact balance counts as met
-    set signs {}
-    dict for {tried pair} $charges {
-        lassign $pair anodic cathodic
-        lappend signs [expr {($anodic > $cathodic) - ($anodic < $cathodic)}]
-    }
-    set converged 1
-    set unique [lsort -unique $signs]
-    if {($best == 0 || $best == $codes - 1) && [llength $unique] == 1 && $unique != 0} {
-        set converged 0
-    }
-    return [dict create code $best mismatch $best_mismatch converged $converged charges $charges]
+    return [expr {$anodic - $cathodic}]
 }
 
 proc calibrate::measured {measure code charges_name} {
     upvar 1 $charges_name charges
     if {![dict exists $charges $code]} {
-        dict set charges $code [{*}$measure $code]
+        set pair [{*}$measure $code]
+        if {[llength $pair] != 2} {
+            error "calibrate: trim code $code gave '$pair', not two charges"
+        }
+        mismatch {*}$pair
+        dict set charges $code $pair
     }
     return [dict get $charges $code]
+}
+
+# Measured code of least mismatch; of two equal ones, the nearer to 16
+proc calibrate::chosen {charges converged} {
+    variable middle
+    set best ""
+    foreach code [lsort -integer [dict keys $charges]] {
+        lassign [dict get $charges $code] anodic cathodic
+        set value    [mismatch $anodic $cathodic]
+        set distance [expr {abs($code - $middle)}]
+        if {$best eq "" || $value < $least || ($value == $least && $distance < $nearest)} {
+            set best    $code
+            set least   $value
+            set nearest $distance
+        }
+    }
+    return [dict create code $best mismatch $least converged $converged charges $charges]
 }
 
 # Reach of the trim in percent of the source charge at code 16.
 proc calibrate::reach {measure charges} {
     foreach code {0 16 31} {
-        if {![dict exists $charges $code]} {
-            dict set charges $code [{*}$measure $code]
-        }
+        measured $measure $code charges
     }
     set low    [lindex [dict get $charges 0] 0]
     set middle [lindex [dict get $charges 16] 0]
@@ -121,38 +155,37 @@ proc calibrate::reach {measure charges} {
 # ngspice
 # ----------------------------------------------------------------------------
 
-# The standard pulse without its shorting interval, after 9 us of SHORT that
-# discharges the electrode, and 5 us after the anodic phase so that its
-# falling edge is counted. The supply ramps up from an all-zero start (uic),
-# because the channel's operating point with its switches open fails to
-# converge at ff_cold_high, and IREF follows once the supply is up.
+# The channel starts from its operating point. A first Newton solve from the
+# all-zero guess meets a singular matrix at the electrode, where every switch
+# on E1 is off and the capacitor is open at DC, so noopiter goes straight to
+# gmin stepping, which converges at every corner.
 proc calibrate::deck {path header netlist} {
+    set includes {}
+    foreach name {hookup.spice pulse_train.spice} {
+        set include [file normalize [file join [pwd] benches $name]]
+        if {![file readable $include]} {
+            error "calibrate: cannot read $include; the routine runs from the project's root"
+        }
+        lappend includes $include
+    }
     set file [open $path w]
     puts $file "calibrate: one biphasic full-scale pulse"
     puts $file ".include \"$header\""
     puts $file ".include \"$netlist\""
-    puts $file {XDUT VDD VSS IREF EN CODE0 CODE1 CODE2 CODE3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ ANODIC CATHODIC SHORT E1 E2 stim_channel
-VDD   VDD      0 PWL(0 0 1u {vdd})
-VSS   VSS      0 0
-IREF  VDD      IREF PWL(0 0 1u 0 2u 2.56u)
-VEN   EN       0 {vdd}
-VC0   CODE0    0 {vdd}
-VC1   CODE1    0 {vdd}
-VC2   CODE2    0 {vdd}
-VC3   CODE3    0 {vdd}
-VT0   TRIM0    0 0
-VT1   TRIM1    0 0
-VT2   TRIM2    0 0
-VT3   TRIM3    0 0
-VT4   TRIM4    0 {vdd}
-VCAT  CATHODIC 0 PWL(0 0 10u 0 10.01u {vdd} 110u {vdd} 110.01u 0)
-VAN   ANODIC   0 PWL(0 0 120u 0 120.01u {vdd} 220u {vdd} 220.01u 0)
-VSH   SHORT    0 PWL(0 {vdd} 9u {vdd} 9.01u 0)
-VE1   E1       EM 0
-RE    EM       EC 1k
-CE    EC       E2 100n
-.end}
+    puts $file ".option noopiter"
+    foreach include $includes {
+        puts $file ".include \"$include\""
+    }
+
+    # SHORT stays released after the anodic phase, so that the anodic
+    # window counts the electrode current alone
+    puts $file ".param hold = 100u"
+
+    # A charge tolerance of 1 pC lets the steps pass over the logic edges,
+    # whose node charges are near 1 fC. It cut one transient's time by four
+    # and moved the phase charges by under 0.002 % at tt.
+    puts $file ".option chgtol=1e-12"
+    puts $file ".end"
     close $file
 }
 
@@ -192,46 +225,45 @@ proc calibrate::stop {} {
     }
 }
 
-# One pulse at a trim code and a DAC code; returns {anodic cathodic} in C.
+# One pulse at a DAC code and a trim code; returns {anodic cathodic} in C.
 # A transient that stops with too small a time step is run again in a fresh
 # ngspice with a smaller maximum step, because the channel's transients fail
 # at random phase edges at a 1 us step; any other error ends the search.
-proc calibrate::simulate {vdd dac code} {
+proc calibrate::simulate {dac trim} {
     variable steps
     variable deck
-    foreach step $steps {
-        if {![catch {pulse $vdd $dac $code $step} charges]} {
-            return $charges
-        }
-        if {![string match "*Timestep too small*" $charges] || $step eq [lindex $steps end]} {
-            error $charges
-        }
-        puts "calibrate: trim code $code, DAC code $dac stopped at a $step step; run again at a smaller step"
-        stop
-        start $deck
-    }
-}
-
-proc calibrate::pulse {vdd dac code step} {
     variable transients
     variable limit
     if {[incr transients] > $limit} {
         error "calibrate: more than $limit transients asked for"
     }
-    set lines {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "alter VT$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+    foreach step $steps {
+        if {![catch {pulse $dac $trim $step} charges]} {
+            return $charges
+        }
+        if {![string match "*Timestep too small*" $charges] || $step eq [lindex $steps end]} {
+            error $charges
+        }
+        puts "calibrate: trim code $trim, DAC code $dac stopped at a $step step; run again at a smaller step"
+        stop
+        start $deck
     }
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines "alter VC$bit dc = [expr {($dac >> $bit) & 1 ? $vdd : 0}]"
-    }
-    lappend lines "tran 0.1u 225u 0 $step uic"
-    lappend lines "meas tran cathodic integ i(VE1) from=10u to=115u"
-    lappend lines "meas tran anodic integ i(VE1) from=115u to=225u"
-    lappend lines {let negative = -cathodic}
-    lappend lines {echo CALIBRATE anodic $&anodic}
-    lappend lines {echo CALIBRATE cathodic $&negative}
-    lappend lines "destroy all"
+}
+
+# Reset reads the circuit again at the new parameters and keeps the Monte
+# Carlo sample drawn at load.
+proc calibrate::pulse {dac trim step} {
+    set lines [list \
+        "alterparam code = $dac" \
+        "alterparam trim = $trim" \
+        "reset" \
+        "tran 0.1u 225u 0 $step" \
+        "meas tran cathodic integ i(VE1) from=10u to=115u" \
+        "meas tran anodic integ i(VE1) from=115u to=225u" \
+        {let negative = -cathodic} \
+        {echo CALIBRATE anodic $&anodic} \
+        {echo CALIBRATE cathodic $&negative} \
+        "destroy all"]
     set text [command [join $lines \n]]
     return [list [figure $text anodic] [figure $text cathodic]]
 }
@@ -271,13 +303,13 @@ proc calibrate::main {} {
 
     # Search at full scale, then the reach and code 1 at the corners only,
     # since no Monte Carlo row reads them
-    set measure [list calibrate::simulate $vdd 15]
+    set measure [list calibrate::simulate 15]
     set found [search $measure]
     set code [dict get $found code]
     set charges [dict get $found charges]
     if {$sample eq ""} {
         lassign [reach $measure $charges] down up charges
-        lassign [simulate $vdd 1 $code] anodic cathodic
+        lassign [simulate 1 $code] anodic cathodic
         set code1 [mismatch $anodic $cathodic]
     }
     lassign [dict get $charges 16] anodic cathodic

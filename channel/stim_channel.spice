@@ -27,10 +27,17 @@ XN Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XP Y A VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
 .ends
 
-* Slow inverter for the break-before-make delays
-.subckt inverter_slow A Y VDD VSS
-XN Y A VSS VSS sg13_hv_nmos w=0.6u l=4u ng=1
-XP Y A VDD VDD sg13_hv_pmos w=1.2u l=4u ng=1
+* Delay stage of the switch sequence: two minimum-length inverters, the
+* first loaded by MOS capacitors to both rails. Long-channel inverters
+* coupled their own outputs past the rails at every fast edge, and a
+* current-starved stage loses its bias when EN falls.
+.subckt delay A Y VDD VSS
+XN1 MID A   VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
+XP1 MID A   VDD VDD sg13_hv_pmos w=0.6u l=0.4u  ng=1
+XCN VSS MID VSS VSS sg13_hv_nmos w=10u  l=10u   ng=1
+XCP VDD MID VDD VDD sg13_hv_pmos w=10u  l=10u   ng=1
+XN2 Y   MID VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XP2 Y   MID VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
 .ends
 
 .subckt nand2 A B Y VDD VSS
@@ -61,31 +68,61 @@ XPB Y   B PAB VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
 * ----------------------------------------------------------------------------
 
 * Switch controls are high for closed. ANODIC and CATHODIC together count as
-* neither. HV and HG cross-check each other through slow inverters, so one
-* opens before the other closes.
-.subckt control VDD VSS EN ANODIC CATHODIC SHORT ENB STEER_A STEER_C SA SC SS HV HG
+* neither. Each phase runs a chain of three delay stages, and its switches
+* decode the taps so that they close in one order and open in the reverse:
+*
+*   cathodic  HG opens, HV closes, SC closes, PC opens    (taps C0 to C3)
+*   anodic    SA closes, PA opens                         (taps A1 to A2)
+*
+* A phase waits until the other's chain has run down, and SS closes only
+* once both chains are idle, so that SA or SC is open before SS closes.
+.subckt control VDD VSS EN ANODIC CATHODIC SHORT ENB STEER_A STEER_C SA SC SS
++ HV HG PA PC
 XENB   EN ENB VDD VSS inverter
 XAB    ANODIC ANODIC_B VDD VSS inverter
 XCB    CATHODIC CATHODIC_B VDD VSS inverter
 XANA   ANODIC CATHODIC_B EN PHASE_A_B VDD VSS nand3
 XANC   CATHODIC ANODIC_B EN PHASE_C_B VDD VSS nand3
-XPA    PHASE_A_B STEER_A VDD VSS inverter
-XPC    PHASE_C_B STEER_C VDD VSS inverter
-XSA    PHASE_A_B SA VDD VSS inverter
-XSC    PHASE_C_B SC VDD VSS inverter
 
-* Shorting switch: closed when off, or when idle with SHORT
-XIDLE  STEER_A STEER_C IDLE VDD VSS nor2
-XSHN   SHORT IDLE SHORT_IDLE_B VDD VSS nand2
-XSS    EN SHORT_IDLE_B SS VDD VSS nand2
+* Phase starts, each held off while the other phase is busy
+XA0    PHASE_A_B BUSY_C A0 VDD VSS nor2
+XC0    PHASE_C_B BUSY_A C0 VDD VSS nor2
+XSAB   A0 STEER_A_B VDD VSS inverter
+XSAT   STEER_A_B STEER_A VDD VSS inverter
+XSCB   C0 STEER_C_B VDD VSS inverter
+XSCT   STEER_C_B STEER_C VDD VSS inverter
 
-* Break-before-make for HV and HG
-XHGN   STEER_C HV_LATE HG VDD VSS nor2
-XHVN   PHASE_C_B HG_LATE HV VDD VSS nor2
-XHVD1  HV HV_MID VDD VSS inverter_slow
-XHVD2  HV_MID HV_LATE VDD VSS inverter_slow
-XHGD1  HG HG_MID VDD VSS inverter_slow
-XHGD2  HG_MID HG_LATE VDD VSS inverter_slow
+* Delay chains
+XA1    A0 A1 VDD VSS delay
+XA2    A1 A2 VDD VSS delay
+XA3    A2 A3 VDD VSS delay
+XC1    C0 C1 VDD VSS delay
+XC2    C1 C2 VDD VSS delay
+XC3    C2 C3 VDD VSS delay
+
+* Anodic decode: SA closed from A1 rising to A2 falling, PA open from A2
+* rising to A1 falling, busy from A0 rising to A3 falling
+XSAN   A1 A2 SA_B VDD VSS nor2
+XSA    SA_B SA VDD VSS inverter
+XPA    A1 A2 PA VDD VSS nand2
+XIDA   A0 A3 IDLE_A VDD VSS nor2
+XBSA   IDLE_A BUSY_A VDD VSS inverter
+
+* Cathodic decode: HG open from C0 rising to C3 falling, HV closed from C1
+* rising to C2 falling, SC closed from C2 rising to C1 falling, PC open
+* from C3 rising to C0 falling
+XHG    C0 C3 HG VDD VSS nor2
+XBSC   HG BUSY_C VDD VSS inverter
+XHVN   C1 C2 HV_B VDD VSS nor2
+XHV    HV_B HV VDD VSS inverter
+XSCN   C1 C2 SC_B VDD VSS nand2
+XSC    SC_B SC VDD VSS inverter
+XPC    C0 C3 PC VDD VSS nand2
+
+* Shorting switch: closed when off or with SHORT, once both chains are idle
+XSHN   ENB SHORT SHORT_OFF_B VDD VSS nor2
+XIDLE  IDLE_A HG BUSY VDD VSS nand2
+XSS    SHORT_OFF_B BUSY SS VDD VSS nor2
 .ends
 
 * ----------------------------------------------------------------------------
@@ -94,21 +131,26 @@ XHGD2  HG_MID HG_LATE VDD VSS inverter_slow
 
 * G is the DAC's mirror gate, set by IREF through the reference group. PB
 * biases the PMOS sources, CASD the DAC's cascodes. EN low pulls G to VSS
-* and PB to VDD, which turns every mirrored current off. Small keep-alive
-* currents hold both conveyor halves biased between phases, as the plan's
-* section 4.5 proposes. They also give the nodes behind the open switches a
-* defined voltage, which the operating point needs at ff_cold_high.
+* and PB to VDD, which turns every mirrored current off. Keep-alive currents
+* of about 30 nA in MXP and in the polarity mirror, each from three long
+* devices in series, hold both conveyor halves in regulation between
+* phases, where the parking switches carry their output current, so that
+* a phase starts without a slew.
 .subckt bias VDD VSS G ENB EN PB CASD XP PIN
 XGOFF  G    ENB  VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XPBOFF PB   EN   VDD VDD sg13_hv_pmos w=1.2u l=0.4u  ng=1
-XPBN   PB   G    VSS VSS sg13_hv_nmos w=2u   l=8u    ng=2
-XPBD   PB   PB   VDD VDD sg13_hv_pmos w=2u   l=2u    ng=2
-XCASP  CASD PB   VDD VDD sg13_hv_pmos w=2u   l=2u    ng=2
+XPBN   PB   G    VSS VSS sg13_hv_nmos w=1u   l=8u    ng=1
+XPBD   PB   PB   VDD VDD sg13_hv_pmos w=1u   l=2u    ng=1
+XCASP  CASD PB   VDD VDD sg13_hv_pmos w=1u   l=2u    ng=1
 XCASD  CASD CASD VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
 
-* Keep-alive currents of about 80 nA in MXP and in the polarity mirror
-XKEEPP XP   G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
-XKEEPN PIN  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
+* Keep-alive currents
+XKEEPP XP   G    KP1 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
+XKEEPQ KP1  G    KP2 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
+XKEEPR KP2  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
+XKEEPN PIN  G    KN1 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
+XKEEPM KN1  G    KN2 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
+XKEEPO KN2  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
 .ends
 
 * ----------------------------------------------------------------------------
@@ -116,9 +158,12 @@ XKEEPN PIN  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
 * ----------------------------------------------------------------------------
 
 * Source half: NMOS input pair, PMOS mirror load, PMOS common-source output
-* with Miller capacitance. OUT falls when INP rises above INN. The Miller
-* capacitor is a PMOS whose source and drain sit on STAGE, near its body at
-* VDD, so that it stays inverted.
+* with Miller compensation. OUT falls when INP rises above INN. The Miller
+* capacitor is a MIM of six 10 um plates, 0.91 pF in all: a MOS capacitor
+* left inversion at low codes and the loop then oscillated. A long PMOS in
+* triode, about 150 kOhm, lies in series with it, because the output
+* stage's gm at 0.64 uA put the right-half-plane zero of the bare Miller
+* capacitor near twice the unity-gain frequency.
 .subckt amp_source VDD VSS INP INN OUT G
 XPAIR  VSS TAIL INP INN LOAD STAGE pair_nmos_abba
 XTAIL  TAIL  G     VSS VSS sg13_hv_nmos w=2u  l=8u  ng=2
@@ -126,12 +171,16 @@ XLD    LOAD  LOAD  VDD VDD sg13_hv_pmos w=2u  l=2u  ng=2
 XLS    STAGE LOAD  VDD VDD sg13_hv_pmos w=2u  l=2u  ng=2
 XOUTP  OUT   STAGE VDD VDD sg13_hv_pmos w=8u  l=2u  ng=8
 XOUTN  OUT   G     VSS VSS sg13_hv_nmos w=4u  l=8u  ng=4
-XCOMP  STAGE OUT   STAGE VDD sg13_hv_pmos w=20u l=10u ng=2
+XZERO  ZERO  VSS   STAGE VDD sg13_hv_pmos w=1u l=10u ng=1
+XC1    ZERO  OUT cap_cmim w=10u l=10u
+XC2    ZERO  OUT cap_cmim w=10u l=10u
+XC3    ZERO  OUT cap_cmim w=10u l=10u
+
 .ends
 
 * Sink half: PMOS input pair, NMOS mirror load, NMOS common-source output
-* with Miller capacitance. OUT falls when INP rises above INN. The Miller
-* capacitor is an NMOS whose source and drain sit on STAGE, near VSS.
+* with Miller compensation through a long NMOS in triode, as in the
+* source half. OUT falls when INP rises above INN.
 .subckt amp_sink VDD VSS INP INN OUT PB
 XPAIR  VDD TAIL INP INN LOAD STAGE pair_pmos_abba
 XTAIL  TAIL  PB    VDD VDD sg13_hv_pmos w=2u  l=2u  ng=2
@@ -139,7 +188,11 @@ XLD    LOAD  LOAD  VSS VSS sg13_hv_nmos w=2u  l=2u  ng=2
 XLS    STAGE LOAD  VSS VSS sg13_hv_nmos w=2u  l=2u  ng=2
 XOUTN  OUT   STAGE VSS VSS sg13_hv_nmos w=8u  l=2u  ng=8
 XOUTP  OUT   PB    VDD VDD sg13_hv_pmos w=4u  l=2u  ng=4
-XCOMP  STAGE OUT   STAGE VSS sg13_hv_nmos w=20u l=10u ng=2
+XZERO  ZERO  VDD   STAGE VSS sg13_hv_nmos w=0.5u l=10u ng=1
+XC1    ZERO  OUT cap_cmim w=10u l=10u
+XC2    ZERO  OUT cap_cmim w=10u l=10u
+XC3    ZERO  OUT cap_cmim w=10u l=10u
+
 .ends
 
 * ----------------------------------------------------------------------------
@@ -161,6 +214,24 @@ XJ1N  CT1 CB1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XJ1P  CT1 CB1 VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
 XS1N  A1  CT1 B1  VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XS1P  A1  CB1 B1  VDD sg13_hv_pmos w=1.2u l=0.4u  ng=1
+.ends
+
+* ----------------------------------------------------------------------------
+* Parking switches
+* ----------------------------------------------------------------------------
+
+* PA ties SRC to VSS and PC ties SNK to VDD while their phase switches are
+* open, so that each half's keep-alive current flows and both loops stay in
+* regulation. A high control closes either switch.
+.subckt park SRC PA SNK PC VDD VSS
+XIAN  PAB  PA   VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XIAP  PAB  PA   VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
+XJAN  PAT  PAB  VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XJAP  PAT  PAB  VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
+XSA   SRC  PAT  VSS VSS sg13_hv_nmos w=4u   l=0.45u ng=2
+XICN  PCB  PC   VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XICP  PCB  PC   VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
+XSC   SNK  PCB  VDD VDD sg13_hv_pmos w=10u  l=0.4u  ng=2
 .ends
 
 * ----------------------------------------------------------------------------
@@ -187,9 +258,11 @@ XPOL   VDD PIN PIN XN polarity_mirror
 XSNK   VSS XN CASN XN SNK XMON sink_mirror
 XAMPK  VDD VSS XMON XN CASN PB amp_sink
 
-* H-bridge, shorting switch and control
+* H-bridge, shorting switch, parking switches and control
 XHB    SRC E1 SA E1 SNK SC E1 E2 SS VDD VSS hbridge_gate
 XHV    E2 VDD HV VDD VSS hbridge_pmos
 XHG    E2 VSS HG VDD VSS hbridge_nmos
-XCTL   VDD VSS EN ANODIC CATHODIC SHORT ENB STEER_A STEER_C SA SC SS HV HG control
+XPARK  SRC PA SNK PC VDD VSS park
+XCTL   VDD VSS EN ANODIC CATHODIC SHORT ENB STEER_A STEER_C SA SC SS HV HG
++ PA PC control
 .ends

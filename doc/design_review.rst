@@ -96,3 +96,76 @@ The locked pending list takes no new rows but those of the sign-off tool, so eac
      - No planned bench drives SHORT, EN low or both phases at once (architecture, sections 3.4 and 8). An inverted SHORT decode in schematic and layout alike stays clean in LVS and passes every row. It leaves about 0.9 nC on the electrode, because the calibrate bench integrates only inside the phases.
      - The channel gets a transient bench on its extracted netlist that steps through every state of Table 3.4 of the plan, with both phases high and EN falling in mid-phase. It checks each switch state, that HV and HG are never closed together, the charge moved in the gap, and the discharge under SHORT.
      - Built on the schematic. The bench benches/states.sp checks 15 states at tt and finds none wrong, no overlap of HV and HG, a break-before-make gap of 4.8 ns, 0.0005 nC moved in the gap and 0.29 mV left after SHORT. The test tests/states.test runs it and also plants two bugs in copies of the schematic. With SHORT inverted it finds 8 wrong states and 0.89 nC moved in the gap, and without the interlock 17 wrong states. It runs in the test suite, because a row of the project's configuration would stay open until the layout exists and the locked pending list takes no new rows. The bench runs at a 0.1 us maximum step with 1 ns control edges, because at 1 us and 10 ns ngspice stopped in 5 of 9 runs. It also shows CASN rising to 4.7 V, 1.4 V above VDD, at the start of each cathodic phase, which is a gate stress that the channel's next revision must remove.
+
+3 Review of the channel schematic and of its fix
+------------------------------------------------
+
+A review of the channel schematic simulated it at ff_cold_high and ss_hot_low with two standard pulses at a 0.1 us maximum step, and found four faults and a failing operating point.
+A review of the fixed plan then found four more cases by reading and hand calculation.
+Table 3 gives each case with the test or run that now covers it, numbered as in the design review. The failing operating point had no number there.
+The note Output stage between and within phases (the output stage note) gives the design and the figures, and the runs named there are those of ``signoff run signoff/stim_channel.toml`` on the schematic.
+
+.. list-table:: Table 3. Cases of the reviews of the channel schematic and of its fix
+   :header-rows: 1
+   :widths: 4 22 11 25 20 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - 8
+     - Between phases both halves ran their amplifiers to a rail. When SA closed, SRC fell about 3.5 V and MCP's gate-drain capacitance pulled CASP to -1.62 V (ff_cold_high, code 15, 1 kOhm). CASN reached 4.09 V at the second cathodic start into 25 kOhm.
+     - Device stress on every pulse.
+     - Parking switches PA and PC carry each half's keep-alive current between phases, so both loops stay in regulation, and each switches make-before-break with its phase switch.
+     - The row rail_excursion of the pulse bench, and the planted bug tests/cases/pulse_bugs/no_parking.patch in tests/pulse_bench.test.
+     - CASP and CASN stay inside the rails in every in-compliance pulse. The row rail_excursion is still missed, at the gate nets of the H-bridge switches (output stage note, section 7), and is pending.
+   * - 9
+     - The E1 current took 2.04 us (anodic, 25 kOhm) and 3.36 us (cathodic, second pulse) to settle within 1 % at ff_cold_high.
+     - Charge error, missed budget.
+     - The parking of finding 8, and an output stage of 1.28 uA with a compensation capacitor of 0.45 pF, so that the cascode gate slews to its full-scale voltage in a few hundred ns.
+     - The row settling of the pulse bench; the planted bug no_parking must fail it, and does.
+     - SETTLE_STATE
+   * - 10
+     - Both loops rang at code 1. The MOS Miller capacitors left inversion, the source loop had -18.7 degrees of margin and the sink loop -3.4 degrees at ff_cold_high, and a 2.5 MHz limit cycle of 3.9 uA peak-to-peak ran through the code-1 anodic phase.
+     - A 13 % charge error at code 1.
+     - MIM compensation (three 10 um cap_cmim plates in each amplifier) with a long MOS in triode in series, at least 45 degrees at every corner and code and parked.
+     - The row ripple of the pulse bench at second-order Gear, the loop-gain bench benches/loop_gain.sp, and the planted bug tests/cases/pulse_bugs/mos_miller.patch, which must fail ripple at ff_cold_high.
+     - RIPPLE_STATE
+   * - 11
+     - The break-before-make nodes HV_MID and HG_MID swung to 4.22 V and -0.78 V at every phase edge, through the 4 um inverters' own gate-drain capacitance.
+     - Junction forward bias at every edge.
+     - Minimum-length delay stages loaded by MOS capacitors to both rails.
+     - The row rail_excursion over every channel net.
+     - The delay stages' nets stay inside the rails in the pulse bench. The row is pending for the reason of finding 8.
+   * - (none)
+     - The idle channel's operating point failed at ff_cold_high with SHORT low.
+     - Benches had to start from a supply ramp.
+     - The first Newton solve from the all-zero guess meets a singular matrix at the electrode, whose switches are all off and whose capacitor is open at DC. The benches set noopiter, which goes straight to gmin stepping.
+     - The operating point at the five corners with SHORT low and high (output stage note, section 3), and every bench, which now starts from it.
+     - Converges at all ten points without a warning.
+   * - 12
+     - At full scale into 25 kOhm both loops leave regulation at ss_hot_low, and a saturated cascode gate is coupled past the rail when the parking switch closes.
+     - Rows set where no loop regulates.
+     - The settling and excursion rows take code 8 into 25 kOhm. Full scale into 25 kOhm is run too and printed apart as excursion_out_v.
+     - The pulse bench's excursion_out_v.
+     - EXCOUT_STATE
+   * - 13
+     - Once both loops regulate, each output stage and the parked keep-alive currents added about 4 uA, which put supply_idle near 10 uA.
+     - The row supply_idle.
+     - The PB and CASD bias branches at 0.32 uA, and keep-alive currents of about 30 nA from three long devices in series. The output stages stay at 1.28 uA for the settling of finding 9.
+     - The row supply_idle.
+     - IDLE_STATE
+   * - 14
+     - The cathodic handover joined the rails through the electrode: PC, SC and HG closed together while the delays raced (about 2.6 mA into 1 kOhm), and EN falling in a phase did it through SS (about 8.6 mA).
+     - A rail-to-rail pulse at every cathodic edge.
+     - Delay chains for each phase whose decoded taps close HG, HV, SC and PC in order and open them in the reverse order, and SS only once both chains are idle.
+     - The rows switch_states and bridge_overlap, the states bench's order_errors and supply_spike_ma, and the planted bug tests/cases/states/sc_early.patch in tests/states.test.
+     - STATES_STATE
+   * - 15
+     - Current-starved delays stall when EN falls, because their bias goes with it, and the Off state is never reached.
+     - E2 floats.
+     - Only minimum-length inverters with MOS load capacitors, which need no bias.
+     - The states bench's EN falling in a cathodic phase, checked against the Off state.
+     - Off is reached at every corner (row switch_states).

@@ -15,9 +15,14 @@ set env(PDK) ihp-sg13g2
 # The routine's last block runs main only when it is the script itself.
 source $routine
 
-# The search and reach run on synthetic measure commands here. One run of
-# the real routine on the channel netlist takes minutes of ngspice, so it is
-# left to the signoff bench calibrate and not repeated in these tests.
+# The search and reach run on synthetic measure commands here, and the pipe
+# and main on a stand-in ngspice. One run of the real routine on the channel
+# netlist takes minutes of ngspice, so it is left to the signoff bench
+# calibrate and not repeated in these tests.
+
+# The deck's include files are found from the project's root.
+cd $root
+set fake [file join $cases fake]
 
 # Anodic charge at trim code 16, in C, and the trim step as a fraction of it
 set middle    9.6e-9
@@ -51,30 +56,80 @@ proc anodic {code {step ""}} {
 }
 
 # Measure command: the linear model against a fixed cathodic charge. Counts
-# the calls for each code in the global dict calls. The tests name measure
-# commands in full, because the search calls them from inside the calibrate
-# namespace, where pulse is the routine's own.
+# the calls for each code in the global dict calls and keeps their order in
+# the global list order. The tests name measure commands in full, because
+# the search calls them from inside the calibrate namespace, where pulse is
+# the routine's own.
 proc linear_pulse {step cathodic code} {
-    global calls
-    dict incr calls $code
+    counted $code
     return [list [anodic $code $step] $cathodic]
+}
+
+proc counted {code} {
+    global calls order
+    dict incr calls $code
+    lappend order $code
+}
+
+proc uncounted {} {
+    global calls order
+    set calls [dict create]
+    set order {}
 }
 
 # Search against the cathodic charge that the model gives at a position
 proc search_at {position {step ""}} {
-    global calls unit_step
+    global unit_step
     if {$step eq ""} {
         set step $unit_step
     }
-    set calls [dict create]
+    uncounted
     return [calibrate::search [list ::linear_pulse $step [anodic $position $step]]]
 }
 
 # Search against a fixed cathodic charge
 proc search_against {cathodic} {
-    global calls unit_step
-    set calls [dict create]
+    global unit_step
+    uncounted
     return [calibrate::search [list ::linear_pulse $unit_step $cathodic]]
+}
+
+# Measure command: the linear model, but with the charges of the codes in
+# a dict of code and {anodic cathodic}
+proc table_pulse {cathodic table code} {
+    counted $code
+    if {[dict exists $table $code]} {
+        return [dict get $table $code]
+    }
+    return [list [anodic $code] $cathodic]
+}
+
+proc search_table {position table} {
+    uncounted
+    return [calibrate::search [list ::table_pulse [anodic $position] $table]]
+}
+
+# Anodic charge with a quadratic term of a given weight
+proc curved {code weight} {
+    global middle unit_step
+    set offset [expr {($code - 16) * $unit_step}]
+    return [expr {$middle * (1 + $offset + $weight * $offset * $offset)}]
+}
+
+proc curved_pulse {weight cathodic code} {
+    counted $code
+    return [list [curved $code $weight] $cathodic]
+}
+
+# Code of least mismatch over the whole range
+proc best_code {weight cathodic} {
+    set best 0
+    for {set code 1} {$code < 32} {incr code} {
+        if {[calibrate::mismatch [curved $code $weight] $cathodic] < [calibrate::mismatch [curved $best $weight] $cathodic]} {
+            set best $code
+        }
+    }
+    return $best
 }
 
 # Number of measurements and the largest count for any one code
@@ -227,7 +282,7 @@ test calibrate-2.6 {the cathodic line of the failing cases is still read} -body 
 # ----------------------------------------------------------------------------
 
 set number 0
-foreach {position expected} {0 0  5 5  16 16  17.4 17  30 30  31 31} {
+foreach {position expected} {0 0  1 1  5 5  16 16  17.4 17  30 30  31 31} {
     test calibrate-3.$number "balance at code $position finds code $expected" -body {
         set found [search_at $position]
         list [dict get $found code] [expr {[dict get $found mismatch] < $half_step}]
@@ -237,7 +292,7 @@ foreach {position expected} {0 0  5 5  16 16  17.4 17  30 30  31 31} {
 
 # Balance between two codes, nearer the upper one and nearer the lower one
 set number 10
-foreach {position expected} {17.6 18  17.4 17  0.6 1  0.4 0  30.6 31  30.4 30} {
+foreach {position expected} {17.6 18  17.4 17  0.6 1  0.4 0  1.4 1  29.6 30  30.6 31  30.4 30} {
     test calibrate-3.$number "balance at $position picks the nearer code $expected" -body {
         set found [search_at $position]
         list [dict get $found code] [expr {[dict get $found mismatch] < $half_step}]
@@ -261,118 +316,248 @@ test calibrate-3.20 {every position across the range finds the nearest code} -bo
     set wrong
 } -result {}
 
+# Anodic below cathodic at code 16 sends the search up to code 31, and
+# above it down to code 0.
+test calibrate-3.21 {an anodic charge short at code 16 searches upward} -body {
+    set found [search_at 20.3]
+    list [dict get $found code] [dict get $found converged] $order
+} -result {20 1 {16 31 20 21}}
+
+test calibrate-3.22 {an anodic charge over at code 16 searches downward} -body {
+    set found [search_at 11.7]
+    list [dict get $found code] [dict get $found converged] $order
+} -result {12 1 {16 0 12 11}}
+
+# ----------------------------------------------------------------------------
+# Choice between measured codes
+# ----------------------------------------------------------------------------
+
+# Codes 20 and 21 are set to unequal mismatches; a balance at 20.3 measures
+# 20 first and one at 20.7 measures 21 first.
+set lower_better  {20 {9.79e-9 9.80e-9} 21 {9.83e-9 9.80e-9}}
+set higher_better {20 {9.77e-9 9.80e-9} 21 {9.81e-9 9.80e-9}}
+
+set number 0
+foreach {table position first expected} [list \
+    $lower_better  20.3 20 20 \
+    $lower_better  20.7 21 20 \
+    $higher_better 20.3 20 21 \
+    $higher_better 20.7 21 21] {
+    test calibrate-4.$number "code $first measured first, code $expected has less mismatch" -body {
+        set found [search_table $position $table]
+        list [lindex $order 2] [dict get $found code]
+    } -result [list $first $expected]
+    incr number
+}
+
+# Swapped charges give exactly equal mismatches, so the tie goes to the code
+# nearer 16 on either side of it and in either order.
+set high_tie {20 {9.7e-9 9.8e-9} 21 {9.8e-9 9.7e-9}}
+set low_tie  {11 {9.7e-9 9.8e-9} 12 {9.8e-9 9.7e-9}}
+
+set number 4
+foreach {table position first expected} [list \
+    $high_tie 20.3 20 20 \
+    $high_tie 20.7 21 20 \
+    $low_tie  11.3 11 12 \
+    $low_tie  11.7 12 12] {
+    test calibrate-4.$number "equal mismatch with code $first measured first picks $expected" -body {
+        set found [search_table $position $table]
+        list [lindex $order 2] [dict get $found code] [dict get $found converged]
+    } -result [list $first $expected 1]
+    incr number
+}
+
+test calibrate-4.8 {an exact balance at code 16 ends the search there} -body {
+    set found [search_at 16]
+    list [dict get $found code] [dict get $found mismatch] [dict get $found converged] $order
+} -result {16 0.0 1 16}
+
+test calibrate-4.9 {an exact balance at the interpolated code ends the search} -body {
+    set found [search_table 23.2 {23 {9.9e-9 9.9e-9}}]
+    list [dict get $found code] [dict get $found mismatch] [dict get $found converged] $order
+} -result {23 0.0 1 {16 31 23}}
+
+# Quadratic weights of 3 bend the trim by up to 0.03 of the charge at the
+# ends, several codes against the linear model.
+test calibrate-4.10 {a quadratic trim ends within one code of the best} -body {
+    set wrong {}
+    foreach weight {-3 3} {
+        for {set quarter 1} {$quarter < 124} {incr quarter} {
+            set cathodic [curved [expr {$quarter / 4.0}] $weight]
+            uncounted
+            set found [calibrate::search [list ::curved_pulse $weight $cathodic]]
+            set best  [best_code $weight $cathodic]
+            set total [lindex [call_counts] 0]
+            if {abs([dict get $found code] - $best) > 1 || ![dict get $found converged] || $total > 5} {
+                lappend wrong "$weight at $quarter/4: code [dict get $found code], best $best, $total calls"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test calibrate-4.11 {the quadratic trim moves the interpolated code off the best} -body {
+    set off 0
+    foreach weight {-3 3} {
+        for {set quarter 1} {$quarter < 124} {incr quarter} {
+            set cathodic [curved [expr {$quarter / 4.0}] $weight]
+            uncounted
+            calibrate::search [list ::curved_pulse $weight $cathodic]
+            if {[llength $order] > 2 && [lindex $order 2] != [best_code $weight $cathodic]} {
+                incr off
+            }
+        }
+    }
+    expr {$off > 0}
+} -result 1
+
 # ----------------------------------------------------------------------------
 # Search at and past the ends of the range
 # ----------------------------------------------------------------------------
 
 # Cathodic 1 % above code 31's anodic: 100 x 0.01 / 1.005 = 0.995025 %
-test calibrate-4.0 {balance just past the top gives code 31, not converged} -body {
+test calibrate-5.0 {balance just past the top gives code 31, not converged} -body {
     set found [search_against [expr {1.01 * [anodic 31]}]]
     list [dict get $found code] [dict get $found converged] \
         [format %.6f [dict get $found mismatch]]
 } -result {31 0 0.995025}
 
 # Cathodic 1 % below code 0's anodic: 100 x 0.01 / 0.995 = 1.005025 %
-test calibrate-4.1 {balance just past the bottom gives code 0, not converged} -body {
+test calibrate-5.1 {balance just past the bottom gives code 0, not converged} -body {
     set found [search_against [expr {0.99 * [anodic 0]}]]
     list [dict get $found code] [dict get $found converged] \
         [format %.6f [dict get $found mismatch]]
 } -result {0 0 1.005025}
 
-test calibrate-4.2 {balance far past the top reports its mismatch} -body {
+test calibrate-5.2 {balance far past the top reports its mismatch} -body {
     set found [search_against [expr {1.2 * [anodic 31]}]]
     list [dict get $found code] [dict get $found converged] \
         [format %.6f [dict get $found mismatch]]
 } -result {31 0 18.181818}
 
-test calibrate-4.3 {balance inside the range converges} -body {
+test calibrate-5.3 {balance inside the range converges} -body {
     lmap position {16.25 5 17.4 17.6} {
         dict get [search_at $position] converged
     }
 } -result {1 1 1 1}
 
-test calibrate-4.4 {balance inside the end codes converges} -body {
+test calibrate-5.4 {balance inside the end codes converges} -body {
     lmap position {0.25 0.75 30.25 30.75} {
         dict get [search_at $position] converged
     }
 } -result {1 1 1 1}
 
-test calibrate-4.5 {balance exactly at code 0 converges} -body {
+test calibrate-5.5 {balance exactly at code 0 converges} -body {
     set found [search_at 0]
     list [dict get $found code] [dict get $found converged]
 } -result {0 1}
 
 # Code 31 balances exactly, so anodic - cathodic is zero there and negative
-# at every other code tried: the sign changed and the trim reached balance.
-test calibrate-4.6 {balance exactly at code 31 converges} -body {
+# at code 16: the sign changed and the trim reached balance.
+test calibrate-5.6 {balance exactly at code 31 converges} -body {
     set found [search_at 31]
     list [dict get $found code] [dict get $found converged] [dict get $found mismatch]
 } -result {31 1 0.0}
+
+# A tenth of a step past either end is already out of reach.
+test calibrate-5.7 {balance a tenth of a step past either end does not converge} -body {
+    lmap position {31.1 -0.1} {
+        set found [search_at $position]
+        list [dict get $found code] [dict get $found converged] $order
+    }
+} -result {{31 0 {16 31}} {0 0 {16 0}}}
 
 # ----------------------------------------------------------------------------
 # Search cost and failures
 # ----------------------------------------------------------------------------
 
-test calibrate-5.0 {a search measures at most 7 codes, each once} -body {
+test calibrate-6.0 {a search measures at most 5 codes, each once} -body {
     set over {}
     for {set quarter -8} {$quarter <= 132} {incr quarter} {
         set position [expr {$quarter / 4.0}]
         search_at $position
         lassign [call_counts] total most
-        if {$total > 7 || $most > 1} {
+        if {$total > 5 || $most > 1} {
             lappend over "$position: $total calls, $most at one code"
         }
     }
     set over
 } -result {}
 
-test calibrate-5.1 {the charges returned are those measured} -body {
+# Code 16, code 31, the interpolated code 17 and its neighbour 18
+test calibrate-6.1 {a typical search measures 4 codes} -body {
+    search_at 17.4
+    call_counts
+} -result {4 1}
+
+test calibrate-6.2 {the charges returned are those measured} -body {
     set found [search_at 17.4]
     expr {[lsort -integer [dict keys [dict get $found charges]]] eq [lsort -integer [dict keys $calls]]}
 } -result 1
 
 proc failing_pulse {code} {
-    if {$code == 8} {
-        error "calibrate: ngspice stopped at code 8"
+    if {$code == 0} {
+        error "calibrate: ngspice stopped at code 0"
     }
     return [list [anodic $code] [anodic 5]]
 }
 
-test calibrate-5.2 {a failed measurement fails the search} -body {
+test calibrate-6.3 {a failed measurement fails the search} -body {
     calibrate::search ::failing_pulse
-} -returnCodes error -result {calibrate: ngspice stopped at code 8}
+} -returnCodes error -result {calibrate: ngspice stopped at code 0}
 
-test calibrate-5.3 {a negative cathodic charge fails the search} -body {
+test calibrate-6.4 {a negative cathodic charge fails the search} -body {
     search_against [expr {-[anodic 16]}]
 } -returnCodes error -match glob -result {calibrate: phase charge '-*' is not a positive number}
+
+proc short_pulse {code} {
+    return [list [anodic $code]]
+}
+
+proc garbled_pulse {code} {
+    return [list [anodic $code] 9.4e-0x]
+}
+
+test calibrate-6.5 {a measurement of one charge fails the search} -body {
+    calibrate::search ::short_pulse
+} -returnCodes error -result {calibrate: trim code 16 gave '9.6e-9', not two charges}
+
+test calibrate-6.6 {a garbled charge fails the search} -body {
+    calibrate::search ::garbled_pulse
+} -returnCodes error -result {calibrate: phase charge '9.4e-0x' is not a positive number}
 
 # ----------------------------------------------------------------------------
 # Reach
 # ----------------------------------------------------------------------------
 
 # Linear model: 16 / 160 = 10 % down from code 16, 15 / 160 = 9.375 % up
-test calibrate-6.0 {the reach of a linear trim} -body {
-    set calls [dict create]
+test calibrate-7.0 {the reach of a linear trim} -body {
+    uncounted
     lassign [calibrate::reach [list ::linear_pulse $unit_step [anodic 16]] {}] down up
     list [near $down 10.0] [near $up 9.375]
 } -result {ok ok}
 
-test calibrate-6.1 {reach measures only the codes the search did not} -body {
+test calibrate-7.1 {reach measures only the codes the search did not} -body {
     set found [search_at 17.4]
     set searched [dict keys $calls]
-    set calls [dict create]
+    uncounted
     lassign [calibrate::reach [list ::linear_pulse $unit_step [anodic 17.4]] [dict get $found charges]] down up charges
     list [lsort -integer [dict keys $calls]] \
         [expr {[lsort -integer [dict keys $charges]] eq [lsort -integer -unique [concat $searched 0 31]]}]
-} -result {{0 31} 1}
+} -result {0 1}
 
 # A step of 0.5 %: 16 x 0.5 = 8.0 % down and 15 x 0.5 = 7.5 % up. The up
 # reach is short of the rows' 8 %, which the routine reports and the row
 # trim_up judges.
-test calibrate-6.2 {a short reach is reported, not refused} -body {
+test calibrate-7.2 {a short reach is reported, not refused} -body {
     lassign [calibrate::reach [list ::linear_pulse 0.005 [anodic 16 0.005]] {}] down up
     list [near $down 8.0] [near $up 7.5] [expr {$up < $reach_minimum}]
 } -result {ok ok 1}
+
+test calibrate-7.3 {a garbled charge fails the reach} -body {
+    calibrate::reach ::garbled_pulse {}
+} -returnCodes error -result {calibrate: phase charge '9.4e-0x' is not a positive number}
 
 # ----------------------------------------------------------------------------
 # Main's environment
@@ -382,31 +567,262 @@ file mkdir $work
 
 set number 0
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    test calibrate-7.$number "main without $name fails and names it" -body {
+    test calibrate-8.$number "main without $name fails and names it" -body {
         main_with [signoff_without $name]
     } -result [list 1 "calibrate: $name is not set; the routine runs as a signoff command bench"]
     incr number
 }
 
-test calibrate-7.4 {main without any variable names SIGNOFF_HEADER} -body {
+test calibrate-8.4 {main without any variable names SIGNOFF_HEADER} -body {
     main_with {}
 } -result {1 {calibrate: SIGNOFF_HEADER is not set; the routine runs as a signoff command bench}}
 
-test calibrate-7.5 {main with an empty SIGNOFF_HEADER fails} -body {
+test calibrate-8.5 {main with an empty SIGNOFF_HEADER fails} -body {
     main_with [dict replace [signoff_without] SIGNOFF_HEADER {}]
 } -result {1 {calibrate: SIGNOFF_HEADER is not set; the routine runs as a signoff command bench}}
 
-test calibrate-7.6 {main with a SIGNOFF_VDD that is not a number fails} -body {
+test calibrate-8.6 {main with a SIGNOFF_VDD that is not a number fails} -body {
     main_with [dict replace [signoff_without] SIGNOFF_VDD 3.3V]
 } -result {1 {calibrate: SIGNOFF_VDD is '3.3V', not a number}}
 
-test calibrate-7.7 {main with a header that does not exist fails} -body {
+test calibrate-8.7 {main with a header that does not exist fails} -body {
     main_with [dict replace [signoff_without] SIGNOFF_HEADER [file join $cases none.lib]]
 } -result [list 1 "calibrate: cannot read [file join $cases none.lib]"]
 
-test calibrate-7.8 {main with a netlist that does not exist fails} -body {
+test calibrate-8.8 {main with a netlist that does not exist fails} -body {
     main_with [dict replace [signoff_without] SIGNOFF_NETLIST [file join $cases none.spice]]
 } -result [list 1 "calibrate: cannot read [file join $cases none.spice]"]
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+test calibrate-9.0 {the deck includes the shared hook-up by absolute paths} -body {
+    set path [file join $work deck.sp]
+    calibrate::deck $path /models/header.spice /cells/netlist.spice
+    split [string trimright [read_text $path] \n] \n
+} -result [list \
+    "calibrate: one biphasic full-scale pulse" \
+    {.include "/models/header.spice"} \
+    {.include "/cells/netlist.spice"} \
+    ".option noopiter" \
+    ".include \"[file join $root benches hookup.spice]\"" \
+    ".include \"[file join $root benches pulse_train.spice]\"" \
+    ".param hold = 100u" \
+    ".option chgtol=1e-12" \
+    ".end"]
+
+test calibrate-9.1 {a root without benches/hookup.spice fails} -setup {
+    file mkdir [file join $work bare]
+    cd [file join $work bare]
+} -body {
+    calibrate::deck [file join $work deck.sp] header.spice netlist.spice
+} -cleanup {
+    cd $root
+} -returnCodes error -result "calibrate: cannot read [file join $work bare benches hookup.spice]; the routine runs from the project's root"
+
+test calibrate-9.2 {a root without benches/pulse_train.spice fails} -setup {
+    file mkdir [file join $work half benches]
+    close [open [file join $work half benches hookup.spice] w]
+    cd [file join $work half]
+} -body {
+    calibrate::deck [file join $work deck.sp] header.spice netlist.spice
+} -cleanup {
+    cd $root
+} -returnCodes error -result "calibrate: cannot read [file join $work half benches pulse_train.spice]; the routine runs from the project's root"
+
+# ----------------------------------------------------------------------------
+# Pipe to a stand-in ngspice
+# ----------------------------------------------------------------------------
+
+# The stand-in answers as ngspice does, from a linear trim balanced at the
+# position CALIBRATE_BALANCE, and fails in the way CALIBRATE_FAKE names.
+set env(PATH) $fake:$env(PATH)
+set fake_log  [file join $work fake.log]
+set fake_deck [file join $work calibrate.sp]
+calibrate::deck $fake_deck [file join $cases header.lib] [file join $cases netlist.spice]
+
+proc fake_start {mode {balance 20.3}} {
+    global env fake_log fake_deck
+    set env(CALIBRATE_FAKE)    $mode
+    set env(CALIBRATE_BALANCE) $balance
+    set env(CALIBRATE_LOG)     $fake_log
+    file delete $fake_log
+    set calibrate::transients 0
+    calibrate::start $fake_deck
+}
+
+# Lines the stand-in read, and the steps of its transients
+proc fake_lines {} {
+    global fake_log
+    return [split [string trimright [read_text $fake_log] \n] \n]
+}
+
+proc fake_steps {} {
+    lmap line [fake_lines] {
+        if {![string match "tran *" $line]} {
+            continue
+        }
+        lindex $line end
+    }
+}
+
+test calibrate-10.0 {a pulse sets the codes by alterparam and reset} -setup {
+    fake_start normal
+} -body {
+    calibrate::simulate 15 20
+    fake_lines
+} -cleanup {
+    calibrate::stop
+} -result [list \
+    "start $fake_deck" \
+    "echo CALIBRATE ready 1" \
+    "echo CALIBRATE_END" \
+    "alterparam code = 15" \
+    "alterparam trim = 20" \
+    "reset" \
+    "tran 0.1u 225u 0 1u" \
+    "meas tran cathodic integ i(VE1) from=10u to=115u" \
+    "meas tran anodic integ i(VE1) from=115u to=225u" \
+    {let negative = -cathodic} \
+    {echo CALIBRATE anodic $&anodic} \
+    {echo CALIBRATE cathodic $&negative} \
+    "destroy all" \
+    "echo CALIBRATE_END"]
+
+# 9.6 nC x (1 + 4 / 160) = 9.84 nC, and 9.6 nC x (1 + 4.3 / 160) = 9.858 nC
+test calibrate-10.1 {a pulse returns the charges ngspice printed} -setup {
+    fake_start normal
+} -body {
+    lassign [calibrate::simulate 15 20] anodic cathodic
+    list [expr {$anodic == 9.84e-9}] [expr {$cathodic == 9.858e-9}] $calibrate::transients
+} -cleanup {
+    calibrate::stop
+} -result {1 1 1}
+
+test calibrate-10.2 {too small a step is run again at 0.2u in a fresh ngspice} -setup {
+    fake_start timestep
+} -body {
+    lassign [calibrate::simulate 15 20] anodic
+    list [expr {$anodic == 9.84e-9}] [fake_steps] \
+        [llength [lsearch -all [fake_lines] "start *"]] $calibrate::transients
+} -cleanup {
+    calibrate::stop
+} -output "calibrate: trim code 20, DAC code 15 stopped at a 1u step; run again at a smaller step\n" \
+  -result {1 {1u 0.2u} 2 1}
+
+test calibrate-10.3 {too small a step at 0.01u fails} -setup {
+    fake_start stuck
+} -body {
+    list [catch {calibrate::simulate 15 20} message] [string match "*Timestep too small*" $message] [fake_steps]
+} -cleanup {
+    calibrate::stop
+} -match glob -output "*stopped at a 1u step*0.2u step*0.05u step*" -result {1 1 {1u 0.2u 0.05u 0.01u}}
+
+test calibrate-10.4 {a garbled figure fails the pulse} -setup {
+    fake_start garbled
+} -body {
+    calibrate::simulate 15 20
+} -cleanup {
+    calibrate::stop
+} -returnCodes error -result {calibrate: ngspice printed '9.84000E-0x' for anodic, not a number}
+
+test calibrate-10.5 {a missing figure fails the pulse} -setup {
+    fake_start missing
+} -body {
+    calibrate::simulate 15 20
+} -cleanup {
+    calibrate::stop
+} -returnCodes error -result {calibrate: ngspice printed 0 values of cathodic, not one}
+
+test calibrate-10.6 {an ngspice error fails the pulse} -setup {
+    fake_start error
+} -body {
+    calibrate::simulate 15 20
+} -cleanup {
+    calibrate::stop
+} -returnCodes error -match glob -result {calibrate: ngspice said 'Error: no such vector i(VE1)'*}
+
+test calibrate-10.7 {an ngspice that exits during the transient fails the pulse} -setup {
+    fake_start crash
+} -body {
+    calibrate::simulate 15 20
+} -cleanup {
+    calibrate::stop
+} -returnCodes error -match glob -result {calibrate: ngspice stopped before the end of its commands*}
+
+test calibrate-10.8 {an ngspice that cannot read its deck fails the start} -body {
+    calibrate::start [file join $work none.sp]
+} -cleanup {
+    calibrate::stop
+} -returnCodes error -match glob -result {calibrate: ngspice stopped before the end of its commands*}
+
+test calibrate-10.9 {the seventh transient runs and the eighth is refused} -setup {
+    fake_start normal
+} -body {
+    set calibrate::transients 6
+    calibrate::simulate 15 20
+    list [catch {calibrate::simulate 15 21} message] $message [fake_steps]
+} -cleanup {
+    calibrate::stop
+} -result {1 {calibrate: more than 7 transients asked for} 1u}
+
+# ----------------------------------------------------------------------------
+# Main on a stand-in ngspice
+# ----------------------------------------------------------------------------
+
+proc main_at {balance args} {
+    global fake_log work
+    file delete $fake_log [file join $work trim_code.txt]
+    return [main_with [dict merge [signoff_without] \
+        [dict create SIGNOFF_CORNER tt CALIBRATE_BALANCE $balance CALIBRATE_LOG $fake_log] $args]]
+}
+
+# Balance at 20.3. At code 20, 100 x 0.018 / 9.849 = 0.182760 %, and the
+# same at DAC code 1. At code 16, 100 x 0.258 / 9.729 = 2.651866 %.
+test calibrate-11.0 {main at a corner prints every figure} -body {
+    main_at 20.3
+} -result [list 0 [join {
+    "mismatch_pct = 0.1828"
+    "trim_code = 20"
+    "trim_down_pct = 10.0000"
+    "trim_up_pct = 9.3750"
+    "mismatch_code1_pct = 0.1828"
+    "untrimmed_pct = 2.6519"
+    "converged = 1"} \n]]
+
+# Codes 16, 31, 20 and 21, then code 0 for the reach and code 1 at 20
+test calibrate-11.1 {main at a corner runs 6 transients and writes the code} -body {
+    main_at 20.3
+    list [llength [fake_steps]] [read_text [file join $work trim_code.txt]]
+} -result [list 6 "corner tt sample none trim_code 20\n"]
+
+test calibrate-11.2 {main on a sample leaves out the reach and code 1} -body {
+    list [main_at 20.3 SIGNOFF_SEED 3] [llength [fake_steps]] [read_text [file join $work trim_code.txt]]
+} -result [list [list 0 [join {
+    "mismatch_pct = 0.1828"
+    "trim_code = 20"
+    "untrimmed_pct = 2.6519"
+    "converged = 1"} \n]] 4 "corner tt sample 3 trim_code 20\n"]
+
+# Balance at 33. At code 31, 100 x 0.12 / 10.56 = 1.136364 %, and the same
+# at DAC code 1. At code 16, 100 x 1.02 / 10.11 = 10.089021 %.
+test calibrate-11.3 {main past the top of the range reports no convergence} -body {
+    main_at 33
+} -result [list 0 [join {
+    "calibrate: the search did not converge; the trim cannot reach balance, the mismatch reached is printed"
+    "mismatch_pct = 1.1364"
+    "trim_code = 31"
+    "trim_down_pct = 10.0000"
+    "trim_up_pct = 9.3750"
+    "mismatch_code1_pct = 1.1364"
+    "untrimmed_pct = 10.0890"
+    "converged = 0"} \n]]
+
+test calibrate-11.4 {main fails on a garbled reply and writes no code} -body {
+    set result [main_at 20.3 CALIBRATE_FAKE garbled]
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] 0] [file exists [file join $work trim_code.txt]]
+} -result {1 {calibrate: ngspice printed '9.60000E-0x' for anodic, not a number} 0}
 
 # ----------------------------------------------------------------------------
 # Results

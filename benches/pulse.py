@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pulse.py    settling, ripple and rail excursion from the pulse raw files
+# ----------------------------------------------------------------------------
+
+import argparse
+import array
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import transient  # noqa: E402
+
+# Cases that benches/pulse.sp writes, and whether each is in compliance at
+# every corner. Full scale into 25 kOhm is not at ss_hot_low, so its
+# excursion is printed apart and gates nothing.
+CASES = {
+    "fullscale_1k":  {"code": 15, "load": "1k",  "stop": "560u", "settle": True,  "ripple": True,  "compliant": True},
+    "code8_25k":     {"code": 8,  "load": "25k", "stop": "560u", "settle": True,  "ripple": True,  "compliant": True},
+    "code1_1k":      {"code": 1,  "load": "1k",  "stop": "240u", "settle": False, "ripple": True,  "compliant": True},
+    "fullscale_25k": {"code": 15, "load": "25k", "stop": "240u", "settle": False, "ripple": False, "compliant": False},
+}
+DECK = "benches/pulse.sp"
+
+SETTLE_BAND    = 0.01
+FINAL_WINDOW   = 5e-6
+RIPPLE_WINDOW  = 50e-6
+CURRENT        = "i(ve1)"
+
+# Bench nodes that are not channel nodes: the electrode and its inside
+BENCH_NODES = {"v(e1)", "v(e2)", "v(em)", "v(ec)", "v(vdd)", "v(vss)"}
+
+
+class RawError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Vectors of an ngspice raw file, binary or ASCII, real only."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise RawError(f"{path}: cannot read: {error.strerror}")
+
+    header = {}
+    names = []
+    kinds = []
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise RawError(f"{path}: no Binary: or Values: section")
+        line = data[position:end].decode("ascii", "replace")
+        position = end + 1
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            body = line.split(":")[0]
+            break
+        if line.startswith("\t") or line.startswith(" "):
+            fields = line.split()
+            if len(fields) < 3:
+                raise RawError(f"{path}: garbled variable line '{line.strip()}'")
+            names.append(fields[1].lower())
+            kinds.append(fields[2].lower())
+            continue
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip().lower()] = value.strip()
+
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise RawError(f"{path}: no variable or point count in the header")
+    if "complex" in header.get("flags", "").lower():
+        raise RawError(f"{path}: complex data, not a transient")
+    if count != len(names) or count < 2 or points < 2:
+        raise RawError(f"{path}: {len(names)} variables listed, {count} declared, {points} points")
+
+    if body == "Binary":
+        values = array.array("d")
+        size = count * points * values.itemsize
+        chunk = data[position:position + size]
+        if len(chunk) != size:
+            raise RawError(f"{path}: {len(chunk)} bytes of data, {size} expected")
+        values.frombytes(chunk)
+        if sys.byteorder != "little":
+            values.byteswap()
+    else:
+        numbers = data[position:].decode("ascii", "replace").split()
+        values = array.array("d")
+        index = 0
+        for point in range(points):
+            if index >= len(numbers) or not numbers[index].isdigit() or int(numbers[index]) != point:
+                raise RawError(f"{path}: point {point} not found in the values")
+            index += 1
+            for _ in range(count):
+                if index >= len(numbers):
+                    raise RawError(f"{path}: values end early at point {point}")
+                try:
+                    values.append(float(numbers[index].split(",")[0]))
+                except ValueError:
+                    raise RawError(f"{path}: garbled value '{numbers[index]}'")
+                index += 1
+
+    vectors = {}
+    for column, name in enumerate(names):
+        vector = values[column::count]
+        for value in vector:
+            if not math.isfinite(value):
+                raise RawError(f"{path}: {name} holds a value that is not finite")
+        vectors[name] = (vector, kinds[column])
+    if names[0] != "time":
+        raise RawError(f"{path}: the first variable is {names[0]}, not time")
+    time = vectors["time"][0]
+    for index in range(1, len(time)):
+        if time[index] <= time[index - 1]:
+            raise RawError(f"{path}: time does not rise at point {index}")
+    return vectors
+
+
+def vector(vectors, name, path):
+    if name not in vectors:
+        raise RawError(f"{path}: no vector {name}")
+    return vectors[name][0]
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+def crossings(time, signal, level):
+    """Times where the signal crosses the level, as (time, rising)."""
+    found = []
+    for index in range(1, len(time)):
+        before = signal[index - 1] - level
+        after = signal[index] - level
+        if (before < 0) != (after < 0):
+            fraction = before / (before - after)
+            moment = time[index - 1] + fraction * (time[index] - time[index - 1])
+            found.append((moment, after >= 0))
+    return found
+
+
+def intervals(time, signal, level, path, name):
+    """Closed high intervals of a control signal, as (start, end)."""
+    found = []
+    start = None
+    for moment, rising in crossings(time, signal, level):
+        if rising:
+            start = moment
+        elif start is not None:
+            found.append((start, moment))
+            start = None
+    if start is not None:
+        raise RawError(f"{path}: {name} rises at {start * 1e6:.3f} us and never falls")
+    if not found:
+        raise RawError(f"{path}: {name} never rises")
+    return found
+
+
+def window(time, signal, start, end):
+    """Samples from start to end, with the ends interpolated."""
+    points = []
+    for index in range(1, len(time)):
+        left, right = time[index - 1], time[index]
+        if right < start or left > end:
+            continue
+        for moment in (start, end):
+            if left < moment < right:
+                fraction = (moment - left) / (right - left)
+                points.append((moment, signal[index - 1] + fraction * (signal[index] - signal[index - 1])))
+        if start <= right <= end:
+            points.append((right, signal[index]))
+    points.sort()
+    if len(points) < 2 or points[0][0] > start + 1e-15 or points[-1][0] < end - 1e-15:
+        raise RawError(f"window {start * 1e6:.3f} us to {end * 1e6:.3f} us is not covered")
+    return points
+
+
+def mean(points):
+    area = 0.0
+    for (left, low), (right, high) in zip(points, points[1:]):
+        area += (right - left) * (low + high) / 2
+    return area / (points[-1][0] - points[0][0])
+
+
+def settle_time(time, current, start, end):
+    """Time from start until the current stays within the band of its final value."""
+    final = mean(window(time, current, end - FINAL_WINDOW, end))
+    if final == 0:
+        raise RawError("the final current is zero")
+    band = SETTLE_BAND * abs(final)
+    points = window(time, current, start, end)
+    last_out = None
+    for index, (moment, value) in enumerate(points):
+        if abs(value - final) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0
+    if last_out == len(points) - 1:
+        return end - start
+    (left, low), (right, high) = points[last_out], points[last_out + 1]
+    edge = final + math.copysign(band, low - final)
+    fraction = (low - edge) / (low - high)
+    return left + fraction * (right - left) - start
+
+
+def ripple(time, current, end):
+    points = window(time, current, end - RIPPLE_WINDOW, end)
+    values = [value for _, value in points]
+    level = mean(points)
+    if level == 0:
+        raise RawError("the mean current is zero")
+    return 100.0 * (max(values) - min(values)) / abs(level)
+
+
+def excursion(vectors, path):
+    """Largest excursion of any channel node beyond VDD or VSS, and its node."""
+    supply = vector(vectors, "v(vdd)", path)
+    ground = vector(vectors, "v(vss)", path)
+    worst = (0.0, None)
+    for name, (values, kind) in vectors.items():
+        # Inner nodes of the compact models carry a '#' and are no nets
+        if kind != "voltage" or name in BENCH_NODES or "#" in name:
+            continue
+        for index, value in enumerate(values):
+            beyond = max(value - supply[index], ground[index] - value)
+            if beyond > worst[0]:
+                worst = (beyond, name)
+    return worst
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+def measure_case(folder, case):
+    path = os.path.join(folder, f"pulse_{case}.raw")
+    vectors = read_raw(path)
+    time = vector(vectors, "time", path)
+    current = vector(vectors, CURRENT, path)
+    supply = vector(vectors, "v(vdd)", path)
+    level = max(supply) / 2
+
+    phases = {}
+    counts = {}
+    for phase in ("cathodic", "anodic"):
+        found = intervals(time, vector(vectors, f"v({phase})", path), level, path, phase)
+        phases[phase] = found[-1]
+        counts[phase] = len(found)
+
+    # A file that ends between the phases of a pulse would pair the last
+    # cathodic phase with the anodic phase of the pulse before.
+    if counts["cathodic"] != counts["anodic"]:
+        raise RawError(f"{path}: {counts['cathodic']} cathodic and {counts['anodic']} anodic phases, "
+                       f"the last pulse is not whole")
+
+    figures = {}
+    rules = CASES[case]
+    for phase, (start, end) in phases.items():
+        try:
+            if rules["settle"]:
+                figures[f"{phase}_settle_us"] = settle_time(time, current, start, end) * 1e6
+            if rules["ripple"]:
+                figures[f"{phase}_ripple_pct"] = ripple(time, current, end)
+            figures[f"{phase}_current_ua"] = mean(window(time, current, end - FINAL_WINDOW, end)) * 1e6
+        except RawError as error:
+            raise RawError(f"{path}: {phase}: {error}")
+    figures["excursion_v"], node = excursion(vectors, path)
+    return figures, node
+
+
+def simulate(folder, cases):
+    """Runs each case in its own ngspice, with the runner's retries."""
+    root = os.getcwd()
+    text = transient.deck(os.path.join(root, DECK), root)
+    for case in cases:
+        rules = CASES[case]
+        control = (f".control\nset num_threads = 1\nset filetype = binary\n"
+                   f"tran 50n {rules['stop']} 0 50n\nwrite pulse_{case}.raw\n.endc\n.end\n")
+        settings = f".param code = {rules['code']}\n.param load = {rules['load']}\n"
+        circuit = text.split(".control", 1)[0]
+        for note in transient.run(circuit + settings + control, folder, f"pulse_{case}")[1]:
+            print(f"pulse.py: {note}")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="pulse bench: runs the cases and measures them")
+    parser.add_argument("--raw-folder", help="measure the raw files there, without simulating")
+    parser.add_argument("--cases", nargs="+", default=list(CASES), choices=list(CASES))
+    options = parser.parse_args(arguments)
+
+    worst = {"settle_us": None, "ripple_pct": None, "excursion_v": None, "excursion_out_v": None}
+    try:
+        if options.raw_folder:
+            folder = options.raw_folder
+        else:
+            folder = transient.environment("SIGNOFF_DIR")
+            simulate(folder, options.cases)
+        for case in options.cases:
+            figures, node = measure_case(folder, case)
+            for name, value in figures.items():
+                print(f"{case}_{name} = {value:.6g}")
+            print(f"{case}: largest excursion at {node if node else 'no node'}")
+            for name, value in figures.items():
+                kind = name.split("_", 1)[1] if name.startswith(("cathodic_", "anodic_")) else name
+                if kind == "excursion_v" and not CASES[case]["compliant"]:
+                    kind = "excursion_out_v"
+                if kind in worst and (worst[kind] is None or value > worst[kind]):
+                    worst[kind] = value
+    except (RawError, transient.RunError) as error:
+        print(f"pulse.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in worst.items():
+        if value is not None:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,18 @@
+* ----------------------------------------------------------------------------
+* pulse_train.spice    standard biphasic pulse, repeated every period
+* ----------------------------------------------------------------------------
+
+* Cathodic first: phase, gap, phase, then SHORT until 1 us before the next
+* cathodic start. The channel starts from its operating point with SHORT
+* high, so the electrode starts discharged. A hold longer than the run
+* keeps SHORT released after the anodic phase, for a pulse without its
+* shorting interval.
+* The first Newton solve from the all-zero guess meets a singular matrix at
+* the electrode, where every switch on E1 is off and the capacitor is open
+* at DC. noopiter goes straight to gmin stepping, which converges.
+.option noopiter
+
+VEN   EN       0 {vdd}
+VCAT  CATHODIC 0 PULSE(0 {vdd} {start} {edge} {edge} {phase} {period})
+VAN   ANODIC   0 PULSE(0 {vdd} {start + phase + gap} {edge} {edge} {phase} {period})
+VSH   SHORT    0 PULSE({vdd} 0 {start - 1u} {edge} {edge} {2 * phase + gap + 1u + 2 * edge + hold} {period})

@@ -1,0 +1,255 @@
+.. ----------------------------------------------------------------------------
+.. output_stage.rst    parked output stage, compensation and switch order
+.. ----------------------------------------------------------------------------
+
+Output stage between and within phases
+======================================
+
+Both conveyor loops of the channel stay in regulation while EN is high.
+Between phases the parking switch PA ties SRC to VSS and PC ties SNK to VDD, so each half's keep-alive current flows through its output cascode and neither amplifier runs to a rail.
+A phase therefore starts from a regulated loop, and its cascode gate moves only by the change of its own gate voltage with the current.
+This note gives the design of the output stage, its loop gain over the corners, the operating point of the idle channel, and the figures of the pulse and switch-state benches on the schematic channel/stim_channel.spice.
+
+1 Design
+--------
+
+1.1 Parking and keep-alive
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three long NMOS devices in series (0.3/10 each) draw a keep-alive current of about 30 nA from XP and from the polarity mirror's input.
+The output devices carry ten times that, about 0.3 uA in each half, through their parking switch.
+PA is an NMOS of 4/0.45 and PC a PMOS of 10/0.4, each driven through inverters so that a high control closes it.
+They carry the whole output current for the few ns that a phase switch and its parking switch overlap.
+
+1.2 Switch order
+~~~~~~~~~~~~~~~~
+
+Each phase runs a chain of three delay stages, and the switch controls decode its taps.
+A delay stage is a minimum-length inverter (NMOS 0.3/0.45, PMOS 0.6/0.4) loaded by an NMOS and a PMOS capacitor of 10/10 to the rails, followed by a second minimum-length inverter.
+Table 1 gives the decode, where d is one stage's delay and T the length of the phase.
+
+.. list-table:: Table 1. Switch intervals of a phase that starts at 0 and ends at T
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Switch
+     - Closed or open
+     - Decode of the taps
+   * - HG
+     - open from 0 to T + 3d
+     - NOR of C0 and C3
+   * - HV
+     - closed from d to T + 2d
+     - OR of C1 and C2
+   * - SC
+     - closed from 2d to T + d
+     - AND of C1 and C2
+   * - PC
+     - open from 3d to T
+     - NAND of C0 and C3
+   * - SA
+     - closed from d to T + 2d
+     - OR of A1 and A2
+   * - PA
+     - open from 2d to T + d
+     - NAND of A1 and A2
+   * - SS
+     - open while either chain is busy
+     - closed with SHORT or EN low once A0, A3, C0 and C3 are all low
+
+A phase's first tap waits until the other phase's chain has run down, so a direct change from one phase to the other passes through idle.
+
+1.3 Amplifiers and compensation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each amplifier has two stages: an input pair with a mirror load, biased at 0.64 uA, and a common-source output stage biased at 1.28 uA.
+Three MIM plates of 10 x 10 um (cap_cmim, about 0.45 pF) compensate each amplifier.
+A long MOS device in triode lies in series with the plates, a PMOS of 1/10 with its gate at VSS in the source amplifier and an NMOS of 0.5/10 with its gate at VDD in the sink amplifier.
+Its resistance of the order of 100 kOhm moves the zero of the Miller capacitor into the left half-plane.
+
+Three designs of the output stage were simulated on the way.
+With the output stage at 0.64 uA and six plates, the cascode gate slewed at about 0.4 V/us and the current took up to 2.3 us to settle at ss_hot_low.
+A switched boost of the tail and output currents during the phase raised the unity-gain frequency to 50 MHz to 75 MHz, where the series resistor no longer compensated, and the source loop's margin fell below zero at every corner.
+The design in use keeps the output stage at 1.28 uA and halves the capacitor.
+
+2 Loop gain
+-----------
+
+The deck benches/loop_gain.sp holds both halves of the conveyor with the channel's own subcircuits: bias, dac_array with switch_dac, source_mirror, switch_trim at code 16, polarity_mirror, sink_mirror, amp_source, amp_sink, hbridge_gate for SA and SC, and park for PA and PC.
+The electrode is its resistor to a source at the capacitor's end-of-phase voltage.
+Each loop is broken between its amplifier's output and the cascode gate by an inductor of 1 GH, and a capacitor of 1 F drives the gate with the AC source.
+The loop gain is ``-v(OUT) / v(CAS)``, and the margin is 180 degrees plus its phase where its magnitude is 1.
+The figures came from these commands, run from the project's root.
+
+.. code-block:: sh
+
+   export PDK=ihp-sg13g2
+   mkdir -p build/loop_tt && cd build/loop_tt
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+   models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+   printf '.lib %s/cornerMOShv.lib mos_tt\n.lib %s/cornerCAP.lib cap_typ\n.temp 27\n.param vdd = 3.3\n' $models $models > corner.spice
+   ngspice -b ../../benches/loop_gain.sp
+
+The other corners take mos_ss with cap_wcs at 125 C and 3.0 V, mos_ff with cap_bcs at -40 C and 3.6 V, and mos_sf and mos_fs at 27 C and 3.3 V.
+Table 2 gives the phase margin and unity-gain frequency of the source loop.
+
+.. list-table:: Table 2. Source loop, margin in degrees and unity-gain frequency in MHz
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Code 1, 1 kOhm
+     - Code 15, 1 kOhm
+     - Code 8, 25 kOhm
+     - Parked
+   * - tt
+     - 120.9, 2.69
+     - 123.6, 2.97
+     - 122.9, 2.89
+     - 103.6, 2.21
+   * - ss_hot_low
+     - 136.3, 2.67
+     - 139.6, 3.51
+     - 138.9, 3.22
+     - 115.8, 1.82
+   * - ff_cold_high
+     - 108.5, 3.21
+     - 110.4, 3.44
+     - 109.8, 3.38
+     - 92.2, 2.75
+   * - sf
+     - 117.3, 2.51
+     - 120.0, 2.74
+     - 119.2, 2.68
+     - 101.4, 2.12
+   * - fs
+     - 125.1, 2.97
+     - 128.0, 3.34
+     - 127.2, 3.22
+     - 106.1, 2.33
+
+Table 3 gives the sink loop in the same way.
+
+.. list-table:: Table 3. Sink loop, margin in degrees and unity-gain frequency in MHz
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Code 1, 1 kOhm
+     - Code 15, 1 kOhm
+     - Code 8, 25 kOhm
+     - Parked
+   * - tt
+     - 97.2, 1.64
+     - 98.7, 1.73
+     - 98.2, 1.70
+     - 90.8, 1.50
+   * - ss_hot_low
+     - 106.6, 1.21
+     - 108.9, 1.28
+     - 108.2, 1.26
+     - 100.1, 1.09
+   * - ff_cold_high
+     - 89.4, 2.18
+     - 90.3, 2.28
+     - 89.9, 2.25
+     - 82.8, 1.98
+   * - sf
+     - 98.7, 1.67
+     - 100.4, 1.75
+     - 99.8, 1.73
+     - 92.1, 1.52
+   * - fs
+     - 95.5, 1.62
+     - 97.0, 1.70
+     - 96.6, 1.68
+     - 89.5, 1.47
+
+The lowest margin is 82.8 degrees, the sink loop parked at ff_cold_high, against the 45 degrees asked for at every corner and the 60 degrees aimed at for full scale.
+Margins above 90 degrees come from the series resistor's zero, which lies near the unity-gain frequency.
+The gain margin was not measured.
+The pulse bench's ripple at code 1 (section 5) is the transient check that no loop rings.
+
+3 Operating point
+-----------------
+
+The idle channel's operating point was solved with the hook-up of benches/hookup.spice at every corner, with SHORT low and with SHORT high, EN high, code 15 and trim 16.
+The first Newton solve from the all-zero guess meets a singular matrix, which KLU names at node e1.
+In that guess every switch on E1 is off and the electrode capacitor is open at DC, so E1, EM, EC and E2 have no DC path.
+The option noopiter skips that solve and goes straight to gmin stepping. benches/pulse_train.spice and the states bench set it, and so does the calibration deck. The linearity bench does without, because its electrode resistor reaches E2 at DC, and a direct solve is faster for its 32 operating points.
+Table 4 gives the result.
+
+.. list-table:: Table 4. Idle operating point, VDD current with IREF in uA
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - SHORT low
+     - SHORT high
+     - Warnings
+   * - tt
+     - 7.787
+     - 7.787
+     - none
+   * - ss_hot_low
+     - 7.828
+     - 7.830
+     - none
+   * - ff_cold_high
+     - 7.776
+     - 7.776
+     - none
+   * - sf
+     - 7.791
+     - 7.791
+     - none
+   * - fs
+     - 7.783
+     - 7.783
+     - none
+
+With SHORT low E1 floats between the off switches, so its voltage in the operating point is set by their leakage and varies from corner to corner.
+Every bench therefore starts with SHORT high, which holds E1 at E2 and the capacitor discharged.
+
+4 Transients that stop
+----------------------
+
+Some channel transients stop with "Timestep too small".
+With ``set ngdebug`` ngspice reports every node as NaN from the first Newton iteration of the failing step, while the last accepted solution is finite and within the rails.
+In the runs examined the step fell a few ns into the edge of a delay stage or a logic gate, or at the closing of HV or HG.
+The failure moved, and did not go away, under each of these changes: the KLU solver, gmin of 1e-10 and 1e-9, rshunt of 1e12, 1e11 and 1e10, abstol of 1e-10 with vntol of 1e-5, pivrel and pivtol, an ideal capacitor in place of the MIM, ideal capacitors in the delay stages, 2 fF on the internal nodes of the gate stacks, 1 GOhm or 1 pF from E1 and E2 to ground, four times stronger drivers in the H-bridge cells, 10 ns control edges, and smaller maximum steps.
+No single device was found to turn NaN first, so the cause is not known device by device.
+
+Two measures keep the benches running.
+The pulse bench integrates with second-order Gear at trtol=1, at which all 20 of its transients over the corners ran through, where the default trtol of 7 stopped three of them at every maximum step down to 12.5 ns.
+The other transient benches run through benches/transient.py, which runs a deck again at half and a quarter of its steps when a transient stops.
+Backward Euler at the benches' steps stopped none of the fullscale, compliance and supply runs at any corner.
+
+5 Pulse bench
+-------------
+
+The bench runs four transients at a 50 ns maximum step: two pulses at code 15 into 1 kOhm, two at code 8 into 25 kOhm, one at code 1 into 1 kOhm, and one at code 15 into 25 kOhm, which leaves compliance at ss_hot_low.
+benches/pulse.py measures each from its raw file.
+Settling is the time from the phase's control edge until the E1 current stays within 1 % of its mean over the phase's last 5 us, on the second pulse.
+Ripple is the span of the E1 current over the last 50 us of each phase, in % of its mean.
+Excursion is the largest step past VDD or VSS of any channel net but E1 and E2, over every net that benches/pulse_probes.spice saves.
+Table 5 gives the figures of ``signoff run signoff/stim_channel.toml``.
+
+TABLE5
+
+6 Switch states
+---------------
+
+benches/states.sp steps through every state of the switch table, both phases together and EN falling in a cathodic phase.
+Table 6 gives its figures from the same run.
+
+TABLE6
+
+7 Remaining excursion
+---------------------
+
+The excursion at every corner comes from the gate nets of the H-bridge switches.
+Their drivers are the switch_array generator's minimum inverters (0.6/0.45 and 1.2/0.45), and the overlap capacitance of the 32 um and 80 um switches couples the electrode's edges onto them.
+With the drivers four times wider in a copy of the three H-bridge cells' netlists, the worst net at ss_hot_low moved to an internal node of the interlock's NAND3 at 0.359 V.
+That node floats between two off devices of the stack and is clamped by its junction.
+The row rail_excursion therefore needs wider switch drivers in the generator and a gate structure whose internal nodes do not float, and stays pending until then.

@@ -1,0 +1,5 @@
+* ----------------------------------------------------------------------------
+* no_top.spice    cell library without the channel
+* ----------------------------------------------------------------------------
+
+.include leaf.spice

@@ -41,9 +41,18 @@ cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-
 
 ## 3 Channel
 
-channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the primitive cells' schematics from cells/ and adds the channel's own blocks, which are the bias, the two conveyor amplifiers, the steering switches and the control logic. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw. The channel's layout is not drawn yet, so `signoff run signoff/stim_channel.toml` holds every row of the specification to the schematic, and each row stays on the pending list with its best figure.
+channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the primitive cells' schematics from cells/ and adds the channel's own blocks, which are the bias, the two conveyor amplifiers with their MIM compensation, the steering switches, the parking switches and the control logic with its delay chains. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. The channel's layout is not drawn yet, so `signoff run signoff/stim_channel.toml` holds every row of the specification to the schematic, and each row stays on the pending list.
 
-The benches in benches/ print the figures that the rows name. The calibration routine calibrate/calibrate.tcl is the bench calibrate: it drives one ngspice process in pipe mode through a successive-approximation search of the trim code and prints the calibrated charge mismatch, the trim code and the trim's reach. The channel's transients start from a supply ramp instead of an operating point, because the operating point of the idle channel does not converge at ff_cold_high.
+The benches in benches/ print the figures that the rows name. Every channel bench includes benches/hookup.spice, which instantiates the channel with its supply, reference, codes, trims and electrode and sets the edge timing, and most include benches/pulse_train.spice, the standard pulse. They start from the idle channel's operating point with SHORT high.
+
+| Bench | Runs as | Rows |
+|---|---|---|
+| fullscale, compliance, supply, states | `python3 benches/transient.py BENCH.sp`, which runs a transient that stops with "Timestep too small" again at half and a quarter of its step | fullscale, compliance, supply, switch states |
+| pulse | `python3 benches/pulse.py`, four transients at a 50 ns step measured from their raw files | settling, ripple, rail_excursion |
+| linearity | a deck and benches/linearity.py | dnl, inl |
+| calibrate | `tclsh calibrate/calibrate.tcl`, the calibration routine | mismatch, trim reach |
+
+The calibration routine drives one ngspice process in pipe mode. It measures trim code 16 and the end of the range on the side of balance, interpolates, and checks the estimated code and its neighbours. benches/loop_gain.sp breaks each conveyor loop at its amplifier's output and runs outside signoff, as doc/output_stage.rst describes.
 
 ## 4 Layout of the project
 
@@ -57,7 +66,7 @@ The benches in benches/ print the figures that the rows name. The calibration ro
 | checks | the project's own checks, such as the common-centroid check |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | test files, their cases and planted test bugs |
-| doc | the design review table and notes |
+| doc | the design review table, the channel's notes and runs |
 
 ## 5 Tools and packages
 
