@@ -9,11 +9,13 @@ import re
 import subprocess
 import sys
 
-# Each retry scales the time step and maximum step of every tran line. With
+# Each retry scales the time step and maximum step of every tran line, by
+# factors that are not powers of two, so that no retry steps onto the same
+# times as the one before. With
 # the kit's compiled PSP model one channel transient in a few stops with
 # "Timestep too small" a few ns into a logic or switch edge, the whole
 # solution having turned NaN, and the same deck at another step runs through.
-STEPS = (1.0, 0.5, 0.25)
+STEPS = (1.0, 0.7, 0.45, 0.3)
 
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted", re.I)
 FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|interrupted due to error|"

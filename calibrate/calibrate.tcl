@@ -78,10 +78,17 @@ proc calibrate::search {measure} {
         return [dict create code $end mismatch [mismatch $anodic $cathodic] converged 0 charges $charges]
     }
 
-    # Interpolated code
-    set position [expr {$middle + ($end - $middle) * $excess / ($excess - $end_excess)}]
-    set code     [expr {round($position)}]
-    set side     [sign [excess $measure $code charges]]
+    # Interpolated code, final when it lies within half a step of balance,
+    # where no neighbour can come closer while the charge is linear in the
+    # code
+    set position    [expr {$middle + ($end - $middle) * $excess / ($excess - $end_excess)}]
+    set code        [expr {round($position)}]
+    set code_excess [excess $measure $code charges]
+    set side        [sign $code_excess]
+    set step_charge [expr {abs(($end_excess - $excess) / double($end - $middle))}]
+    if {abs($code_excess) <= $step_charge / 2} {
+        return [chosen $charges 1]
+    }
 
     # Neighbour toward the sign change, and at most one step more
     if {$side != 0} {

@@ -321,28 +321,31 @@ test calibrate-3.20 {every position across the range finds the nearest code} -bo
 test calibrate-3.21 {an anodic charge short at code 16 searches upward} -body {
     set found [search_at 20.3]
     list [dict get $found code] [dict get $found converged] $order
-} -result {20 1 {16 31 20 21}}
+} -result {20 1 {16 31 20}}
 
 test calibrate-3.22 {an anodic charge over at code 16 searches downward} -body {
     set found [search_at 11.7]
     list [dict get $found code] [dict get $found converged] $order
-} -result {12 1 {16 0 12 11}}
+} -result {12 1 {16 0 12}}
 
 # ----------------------------------------------------------------------------
 # Choice between measured codes
 # ----------------------------------------------------------------------------
 
-# Codes 20 and 21 are set to unequal mismatches; a balance at 20.3 measures
-# 20 first and one at 20.7 measures 21 first.
-set lower_better  {20 {9.79e-9 9.80e-9} 21 {9.83e-9 9.80e-9}}
-set higher_better {20 {9.77e-9 9.80e-9} 21 {9.81e-9 9.80e-9}}
+# Codes 20 and 21 are set to unequal mismatches, each more than half a
+# step (0.03 nC) off balance, so that the neighbour is measured; a balance
+# at 20.3 measures 20 first and one at 20.7 measures 21 first.
+set first_worse_low   {20 {9.76e-9 9.80e-9} 21 {9.83e-9 9.80e-9}}
+set first_worse_high  {20 {9.77e-9 9.80e-9} 21 {9.84e-9 9.80e-9}}
+set first_better_low  {20 {9.76e-9 9.80e-9} 21 {9.85e-9 9.80e-9}}
+set first_better_high {20 {9.75e-9 9.80e-9} 21 {9.84e-9 9.80e-9}}
 
 set number 0
 foreach {table position first expected} [list \
-    $lower_better  20.3 20 20 \
-    $lower_better  20.7 21 20 \
-    $higher_better 20.3 20 21 \
-    $higher_better 20.7 21 21] {
+    $first_worse_low   20.3 20 21 \
+    $first_worse_high  20.7 21 20 \
+    $first_better_low  20.3 20 20 \
+    $first_better_high 20.7 21 21] {
     test calibrate-4.$number "code $first measured first, code $expected has less mismatch" -body {
         set found [search_table $position $table]
         list [lindex $order 2] [dict get $found code]
@@ -486,10 +489,23 @@ test calibrate-6.0 {a search measures at most 5 codes, each once} -body {
 } -result {}
 
 # Code 16, code 31, the interpolated code 17 and its neighbour 18
-test calibrate-6.1 {a typical search measures 4 codes} -body {
+test calibrate-6.1 {a typical search measures 3 codes} -body {
     search_at 17.4
     call_counts
-} -result {4 1}
+} -result {3 1}
+
+# A trim step is 0.06 nC of anodic charge. At a balance of 17.6 the
+# cathodic charge is 9.696 nC; code 18 is set 0.029 nC over it, just inside
+# half a step, and then 0.031 nC over it, just past.
+test calibrate-6.5 {the interpolated code just inside half a step ends the search} -body {
+    set found [search_table 17.6 {18 {9.725e-9 9.696e-9}}]
+    list [dict get $found code] $order
+} -result {18 {16 31 18}}
+
+test calibrate-6.6 {the interpolated code just past half a step measures its neighbour} -body {
+    set found [search_table 17.6 {18 {9.727e-9 9.696e-9}}]
+    list [dict get $found code] $order
+} -result {18 {16 31 18 17}}
 
 test calibrate-6.2 {the charges returned are those measured} -body {
     set found [search_at 17.4]
@@ -792,10 +808,10 @@ test calibrate-11.0 {main at a corner prints every figure} -body {
     "converged = 1"} \n]]
 
 # Codes 16, 31, 20 and 21, then code 0 for the reach and code 1 at 20
-test calibrate-11.1 {main at a corner runs 6 transients and writes the code} -body {
+test calibrate-11.1 {main at a corner runs 5 transients and writes the code} -body {
     main_at 20.3
     list [llength [fake_steps]] [read_text [file join $work trim_code.txt]]
-} -result [list 6 "corner tt sample none trim_code 20\n"]
+} -result [list 5 "corner tt sample none trim_code 20\n"]
 
 test calibrate-11.2 {main on a sample leaves out the reach and code 1} -body {
     list [main_at 20.3 SIGNOFF_SEED 3] [llength [fake_steps]] [read_text [file join $work trim_code.txt]]
@@ -803,7 +819,7 @@ test calibrate-11.2 {main on a sample leaves out the reach and code 1} -body {
     "mismatch_pct = 0.1828"
     "trim_code = 20"
     "untrimmed_pct = 2.6519"
-    "converged = 1"} \n]] 4 "corner tt sample 3 trim_code 20\n"]
+    "converged = 1"} \n]] 3 "corner tt sample 3 trim_code 20\n"]
 
 # Balance at 33. At code 31, 100 x 0.12 / 10.56 = 1.136364 %, and the same
 # at DAC code 1. At code 16, 100 x 1.02 / 10.11 = 10.089021 %.
