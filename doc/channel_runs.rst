@@ -1,22 +1,30 @@
 .. ----------------------------------------------------------------------------
-.. channel_runs.rst    compliance, supply, amplifier and mismatch runs
+.. channel_runs.rst    present figures and earlier runs of the channel
 .. ----------------------------------------------------------------------------
 
 Channel runs
 ============
 
-This note gives the figures of the channel benches compliance and supply at the five corners.
-It also gives the output range and loop margin of the two conveyor amplifiers, the untrimmed mismatch of a 40-sample Monte Carlo run, and the time of each bench.
-All runs hold the schematic channel/stim_channel.spice as commit fe702c2 left it, with the keep-alive bias.
-The bench benches/fullscale.sp is that of commit 70dd028, which ramps IREF in after the supply, and the benches compliance and supply copy its hook-up.
-Seven of the 70 transients of these runs failed to converge, and section 7 lists them.
+The channel's rows are held to its schematic until the layout is drawn.
+Section 1 gives the present figure of every row, from the sign-off run named there.
+The sections after it record the runs of the schematic as commit fe702c2 left it, before both conveyor loops were kept in regulation between phases, and their figures are those of that schematic.
+The note Output stage between and within phases gives the present design of the output stage and its runs.
 
-1 Conditions
+1 Present figures
+-----------------
+
+PRESENT_FIGURES
+
+2 Conditions
 ------------
 
-The corners are those of signoff/stim_channel.limits.toml, as Table 1 gives them.
+This section and the ones after it hold the schematic channel/stim_channel.spice as commit fe702c2 left it, with the keep-alive bias.
+The bench benches/fullscale.sp is that of commit 70dd028, which ramps IREF in after the supply, and the benches compliance and supply copy its hook-up.
+Seven of the 70 transients of these runs failed to converge, and section 8 lists them.
 
-.. list-table:: Table 1. Corners
+The corners are those of signoff/stim_channel.limits.toml, as Table 2 gives them.
+
+.. list-table:: Table 2. Corners
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -58,7 +66,7 @@ The standard pulse of section 3.3 of the architecture follows, with TRIM at code
 Every transient has a maximum step of 1 us, and the pulse edges are breakpoints of the sources.
 The configuration sets ``method=gear maxord=1`` for every run.
 
-2 Compliance
+3 Compliance
 ------------
 
 The bench benches/compliance.sp runs four transients in one ngspice process.
@@ -79,10 +87,10 @@ The figures came from this command.
    export PDK=ihp-sg13g2
    signoff sim signoff/stim_channel.toml compliance --schematic --samples 0
 
-Table 2 gives the end-of-phase currents and the changes at code 8.
+Table 3 gives the end-of-phase currents and the changes at code 8.
 Currents are positive out of E1.
 
-.. list-table:: Table 2. Code 8, currents in uA and changes in %
+.. list-table:: Table 3. Code 8, currents in uA and changes in %
    :header-rows: 1
    :widths: 16 12 12 10 12 12 10 16
 
@@ -135,9 +143,9 @@ Currents are positive out of E1.
      -
      - no value
 
-Table 3 gives the same at code 15.
+Table 4 gives the same at code 15.
 
-.. list-table:: Table 3. Code 15, currents in uA and changes in %
+.. list-table:: Table 4. Code 15, currents in uA and changes in %
    :header-rows: 1
    :widths: 16 12 12 10 12 12 10 16
 
@@ -198,9 +206,9 @@ At tt and ss_hot_low the worst change at code 8 is 0.121 % at tt, against the li
 The stretch row compliance_fullscale has values at tt and ss_hot_low only, and its worst is 0.894 % at ss_hot_low, in the cathodic phase.
 The code 15 transients that ran at the other corners give at most 0.223 %, at ff_cold_high.
 At ss_hot_low the cathodic phase ends with about 2.51 V across the electrode, and the switches HV and SC add up to 30 mV.
-This lies within 15 mV of the sink half's compliance limit of 2.555 V at ss_hot_low in Table 6.
+This lies within 15 mV of the sink half's compliance limit of 2.555 V at ss_hot_low in Table 7.
 
-3 Supply
+4 Supply
 --------
 
 The bench benches/supply.sp runs the full-scale pulse into 1 kOhm + 100 nF, as benches/fullscale.sp does.
@@ -220,10 +228,10 @@ The figures came from this command.
    export PDK=ihp-sg13g2
    signoff sim signoff/stim_channel.toml supply --schematic --samples 0
 
-Table 4 gives the supply currents.
+Table 5 gives the supply currents.
 All are drawn from the supply and counted positive.
 
-.. list-table:: Table 4. Supply current, VDD plus IREF, in uA
+.. list-table:: Table 5. Supply current, VDD plus IREF, in uA
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -270,10 +278,10 @@ The cathodic phase draws about 10.5 uA more than the anodic one, the polarity mi
 The worst idle figure is 5.435 uA at ss_hot_low, against the limit of 10 uA and the plan's 7 uA.
 SHORT changes the idle current by less than 0.5 nA.
 
-4 Amplifiers
+5 Amplifiers
 ------------
 
-4.1 Deck
+5.1 Deck
 ~~~~~~~~
 
 The plain ngspice deck benches/amplifier_loop.sp holds both halves of the conveyor at full scale with the channel's own subcircuits.
@@ -309,14 +317,14 @@ The deck reads the corner from corner.spice in its working folder.
      ngspice -b ../../benches/amplifier_loop.sp > loop_$1.log 2>&1
    done
 
-4.2 Range
+5.2 Range
 ~~~~~~~~~
 
-Table 5 gives the source half.
+Table 6 gives the source half.
 CASP is the gate of the cascode MCP.
 The amplifier's output range is its output with the inputs 50 mV apart each way, and an entry of 0.000 V lies below 10 uV.
 
-.. list-table:: Table 5. Source half, voltages in V
+.. list-table:: Table 6. Source half, voltages in V
    :header-rows: 1
    :widths: 16 10 12 12 12 12 12 14
 
@@ -369,9 +377,9 @@ The amplifier's output range is its output with the inputs 50 mV apart each way,
      - 3.062
      - 0.000
 
-Table 6 gives the sink half in the same way, with CASN the gate of the cascode MCN.
+Table 7 gives the sink half in the same way, with CASN the gate of the cascode MCN.
 
-.. list-table:: Table 6. Sink half, voltages in V
+.. list-table:: Table 7. Sink half, voltages in V
    :header-rows: 1
    :widths: 16 10 12 12 12 12 12 14
 
@@ -430,12 +438,12 @@ At the 1 % limit each gate stands at its amplifier's rail, 0 V for CASP and VDD 
 The amplifiers therefore cover the whole range that the cascode gates need, and the limit is set by the output devices once the gate can go no further.
 The lowest limits are at ss_hot_low, 2.725 V for the source half and 2.555 V for the sink half.
 
-4.3 Loop gain
+5.3 Loop gain
 ~~~~~~~~~~~~~
 
-Table 7 gives the source loop's unity-gain frequency and phase margin with the electrode at 1.3 V and at 0.1 V, and its gain at 10 Hz with the electrode at 1.3 V.
+Table 8 gives the source loop's unity-gain frequency and phase margin with the electrode at 1.3 V and at 0.1 V, and its gain at 10 Hz with the electrode at 1.3 V.
 
-.. list-table:: Table 7. Source loop
+.. list-table:: Table 8. Source loop
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -476,9 +484,9 @@ Table 7 gives the source loop's unity-gain frequency and phase margin with the e
      - 46.5
      - 99.2
 
-Table 8 gives the sink loop in the same way.
+Table 9 gives the sink loop in the same way.
 
-.. list-table:: Table 8. Sink loop
+.. list-table:: Table 9. Sink loop
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -523,7 +531,7 @@ The sink loop has at least 70.1 degrees of margin at every corner.
 The source loop has between 44.1 and 49.2 degrees, and falls just under 45 degrees at ff_cold_high with the electrode at 0.1 V.
 Its unity-gain frequency there is 2.23 MHz, the highest of all corners.
 
-5 Untrimmed mismatch
+6 Untrimmed mismatch
 --------------------
 
 Finding 4 of the design review asks for the spread of the untrimmed mismatch between the halves.
@@ -537,10 +545,10 @@ It ran in a copy of the project's benches, cells, channel and signoff folders, b
    export PDK=ihp-sg13g2
    signoff sim signoff/stim_channel.toml fullscale --schematic --samples 40
 
-Samples 3, 4, 12 and 20 failed to converge, and section 7 gives them.
-Table 9 gives the statistics of the other 36 samples against the plan's estimate in section 4.3 of the architecture.
+Samples 3, 4, 12 and 20 failed to converge, and section 8 gives them.
+Table 10 gives the statistics of the other 36 samples against the plan's estimate in section 4.3 of the architecture.
 
-.. list-table:: Table 9. Untrimmed mismatch of 36 samples at tt, in %
+.. list-table:: Table 10. Untrimmed mismatch of 36 samples at tt, in %
    :header-rows: 1
    :widths: 40 30 30
 
@@ -578,15 +586,15 @@ The same command with benches/fullscale.sp of commit fe702c2, whose IREF stands 
 The 34 samples that both runs solved agree to 0.0001 uA, the printed resolution.
 Taken together the two runs give every sample a value, and the 40 samples have a signed mismatch of +0.760 % mean and 1.079 % standard deviation, and a largest magnitude of 2.805 %.
 
-6 Bench times
+7 Bench times
 -------------
 
-Table 10 gives the time of each bench over the five corners, measured with ``time`` around the commands of sections 2 and 3 and the same command for fullscale.
+Table 11 gives the time of each bench over the five corners, measured with ``time`` around the commands of sections 3 and 4 and the same command for fullscale.
 The machine has 8 cores, and signoff runs the five corners side by side with one thread each.
 Other runs kept the load average between 4 and 6 throughout, so these times are upper bounds.
 CPU time is the sum over the runs, which sets the time on the 2-core CI machine.
 
-.. list-table:: Table 10. Bench times over five corners
+.. list-table:: Table 11. Bench times over five corners
    :header-rows: 1
    :widths: 20 16 16 16 32
 
@@ -614,12 +622,12 @@ CPU time is the sum over the runs, which sets the time on the 2-core CI machine.
 One 330 us transient of the schematic takes about 8.5 s of CPU time here.
 The plan's CI estimate in section 10 of the architecture takes 4 s for a transient of the extracted netlist.
 
-7 Runs that failed
+8 Runs that failed
 ------------------
 
-Table 11 lists the transients that stopped with ngspice's message "Timestep too small" in the runs of sections 2 to 6.
+Table 12 lists the transients that stopped with ngspice's message "Timestep too small" in the runs of sections 3 to 7.
 
-.. list-table:: Table 11. Failed transients
+.. list-table:: Table 12. Failed transients
    :header-rows: 1
    :widths: 22 38 20 20
 
@@ -679,17 +687,17 @@ Holding the amplifier outputs off the rails between phases, by a keep-alive curr
 
 Parking switches that tied SRC and SNK to the far rails between phases, so that MOP's and MON's keep-alive currents flow and both amplifiers stay in regulation, were tried on the schematic after commit 70dd028.
 The fullscale bench then stopped with "Timestep too small" at four corners instead of none, so the parking switches were taken out again and the channel keeps its amplifiers at the rails between phases.
-The calibration routine runs a stopped transient again in a fresh ngspice at a maximum step of 0.2 us, 0.05 us and 0.01 us, and with that it finished at every corner and in all 40 samples of the run of section 9.
+The calibration routine runs a stopped transient again in a fresh ngspice at a maximum step of 0.2 us, 0.05 us and 0.01 us, and with that it finished at every corner and in all 40 samples of the run of section 10.
 
-8 Mean phase current against the capacitor's charge
+9 Mean phase current against the capacitor's charge
 ---------------------------------------------------
 
 The fullscale bench reports the mean E1 current over the settled part of each phase, from 20 us after the phase starts to its end.
 That figure was compared once with the change of the electrode capacitor's voltage over the same 80 us, times 100 nF.
-The comparison used the fullscale deck of the run of section 9 at tt, with four more measures of the capacitor's voltage, run with ngspice directly rather than through signoff.
-Table 12 gives both figures and the hand estimate from the plan, ten times the DAC current of 9.6 uA and the keep-alive current of about 80 nA in MXP and in the polarity mirror.
+The comparison used the fullscale deck of the run of section 10 at tt, with four more measures of the capacitor's voltage, run with ngspice directly rather than through signoff.
+Table 13 gives both figures and the hand estimate from the plan, ten times the DAC current of 9.6 uA and the keep-alive current of about 80 nA in MXP and in the polarity mirror.
 
-.. list-table:: Table 12. Mean phase current at tt, fullscale bench
+.. list-table:: Table 13. Mean phase current at tt, fullscale bench
    :header-rows: 1
    :widths: 28 24 24 24
 
@@ -709,8 +717,8 @@ Table 12 gives both figures and the hand estimate from the plan, ten times the D
 The two simulated figures agree to 0.2 nA in both phases, with the sign of each phase as the bench reports it.
 The sink's 0.7 % above the hand estimate is the polarity mirror's offset, which the conveyor mirrors note gives as +0.68 %.
 
-9 Whole sign-off run
---------------------
+10 Whole sign-off run
+---------------------
 
 ``signoff run signoff/stim_channel.toml`` on the commit that added this section took 8 minutes 16 seconds on 8 cores, with 59 minutes of CPU.
 Every bench ran at the five corners, and linearity and calibrate ran the 40 Monte Carlo samples that the rows dnl_mc, inl_mc and mismatch_mc ask for.

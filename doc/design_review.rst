@@ -50,7 +50,7 @@ Table 1 gives the findings in the order of the design review.
      - Risk to the row mismatch_mc.
      - MXN is drawn at 20/4 and MON at 200/4, for about 0.75 %. The total is about 1.2 %, and four standard deviations plus offsets come to about 5.7 %, inside the new range (architecture, section 4.3).
      - The row mismatch_mc, and the untrimmed mismatch of the 40 Monte Carlo samples as printed by the calibrate bench. The plan (architecture, section 5) does not yet list the untrimmed mismatch among the routine's figures, so the routine must add it.
-     - Run on the schematic. In 40 Monte Carlo samples of the fullscale bench the untrimmed mismatch, sink minus source, has a mean of +0.65 % and a standard deviation of 1.08 % over the 36 samples that ran, inside the plan's 1.2 % (the channel runs note, section 5). The calibrate bench prints it per sample as untrimmed_pct.
+     - Run on the schematic. In 40 Monte Carlo samples of the fullscale bench the untrimmed mismatch, sink minus source, has a mean of +0.65 % and a standard deviation of 1.08 % over the 36 samples that ran, inside the plan's 1.2 % (the channel runs note, section 6). The calibrate bench prints it per sample as untrimmed_pct.
    * - 5
      - A transient of a 200-device stand-in took 3.5 s to 11.5 s at a 0.1 us step, and one operating point took 0.74 s with start-up. With the fault on the Monte Carlo row, the CI estimate came to about 69 minutes on 2 cores, past the 60-minute limit.
      - Risk to the 60-minute limit.
@@ -68,13 +68,13 @@ Table 1 gives the findings in the order of the design review.
      - Risk with no binding row.
      - The stretch row mismatch_code1 measures it with the full-scale trim code. A keep-alive current in MXP and MXN between phases is the planned remedy once the binding rows are met (architecture, section 4.5).
      - The stretch row mismatch_code1, from the figure mismatch_code1_pct of the calibrate bench.
-     - Run on the schematic. Keep-alive currents of about 80 nA now hold MXP and the polarity mirror biased between phases, as the plan's section 4.5 proposes. The calibrate bench's mismatch_code1_pct lies between 0.55 % and 0.89 % at the corners.
+     - Run on the schematic. Keep-alive currents of about 30 nA hold MXP and the polarity mirror biased between phases, and the parking switches keep both loops in regulation. CODE1_STATE
    * - 8
      - In one trial run a simple five-transistor amplifier with an NMOS input could not pull the gate of MCP low enough. The plan names no amplifier topology, so no fault of the plan was shown (design review, section 2).
      - Noted without a fault shown.
      - No fix yet, because the amplifiers are not designed. Their output range over the cascode gate's range and their loop stability with the real cascode sizes are left to the design.
      - A run of each amplifier's output range over its cascode gate's range, and a loop stability run with the real cascode sizes. The plan names no bench for these yet.
-     - Run on the schematic. Each amplifier is a two-stage Miller amplifier whose output swings to within 11 mV of either rail. The sink loop's phase margin is 70 to 71 degrees, and the source loop's 44 to 49 degrees, 44.1 degrees at ff_cold_high with the electrode at 0.1 V (the channel runs note, section 4).
+     - Run on the schematic. Each amplifier is a two-stage Miller amplifier whose output swung to within 11 mV of either rail in the first schematic (the channel runs note, section 5). With MIM compensation, a series resistor and the parked halves, the loop-gain bench gives at least 82.8 degrees of margin over the corners, codes 1, 8 and 15 and parked (the output stage note, section 2).
 
 2 Cases from a second review of the plan
 ----------------------------------------

@@ -2,13 +2,14 @@ DAC linearity of the stimulator channel
 =======================================
 
 This note gives the static DNL and INL of the channel's amplitude DAC, measured at the electrode in both polarities.
+The bench that CI runs now steps the codes through one transient, as section 8 describes, and its figures agree with the operating points of sections 1 to 7 to 2 nA.
 Sections 2 to 6 give the figures of the channel schematic channel/stim_channel.spice as of commit 7eebb71, which included the bias capacitor XCASC.
-Section 7 gives those of the schematic with the keep-alive bias and without XCASC, which CI now signs off.
+Section 7 gives those of the schematic with the keep-alive bias and without XCASC.
 
 1 Method
 --------
 
-The deck benches/linearity.sp loads E1 and E2 with 1 kOhm alone, because the electrode capacitor would block the DC current.
+The deck benches/linearity_dc.sp (until the stepped bench, benches/linearity.sp) loads E1 and E2 with 1 kOhm alone, because the electrode capacitor would block the DC current.
 EN is high, SHORT is low and TRIM is at code 16.
 One ngspice process solves the DC operating point of every code from 0 to 15, first with ANODIC high and CATHODIC low, then the reverse.
 The loop changes the code and phase inputs with ``alter`` between operating points, so a Monte Carlo sample keeps its mismatch for all 32 points.
@@ -283,3 +284,38 @@ Table 5 gives the figures of ``signoff run signoff/stim_channel.toml`` on the co
 
 At every corner the two benches' full-scale currents agree within 0.06 % in both polarities, inside the 1 % that the design review asks for.
 
+
+8 Stepped codes in one transient
+--------------------------------
+
+Once both conveyor loops stayed in regulation between phases, no operating point of the channel converged by a direct Newton solve, and each needed gmin stepping, about 1.9 s at tt.
+The bench benches/linearity.sp therefore runs one transient instead.
+ANODIC is high for 16 dwells of 8 us while the code inputs count from 0 to 15, the channel idles for 16 dwells, and CATHODIC is high for the next 16 while the codes count again.
+Each current is the mean of the last microsecond of its dwell.
+A cathodic phase straight after the anodic one stopped the transient at the handover at two corners, hence the idle dwells.
+The deck benches/linearity_dc.sp keeps the operating points of section 1, now as DC sweeps of the two low code bits, and serves as the second simulation of the figures.
+
+Table 6 compares the two at ff_cold_high on the present schematic, from ``signoff sim signoff/stim_channel.toml linearity --schematic --corner ff_cold_high --samples 0`` and the same bench with the deck benches/linearity_dc.sp.
+
+.. list-table:: Table 6. Stepped transient against operating points, ff_cold_high
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Stepped transient
+     - Operating points
+   * - DNL
+     - 0.01183 LSB
+     - 0.0121 LSB
+   * - INL
+     - 0.02695 LSB
+     - 0.02713 LSB
+   * - Code 0, anodic and cathodic
+     - 1.37 nA and -1.77 nA off
+     -
+   * - Codes 1 to 15, both polarities
+     - within 1 nA
+     -
+
+Code 0 settles slowest, because the keep-alive current alone charges the source half's gate node at the start of each phase.
+With dwells of 4 us it read 13 nA and 26 nA off, and the DNL 0.0083 LSB, which set the dwell at 8 us.

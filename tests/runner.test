@@ -231,31 +231,32 @@ test runner-3.0 {a run that converges at once is run once} -setup {
     list $status [expr {$output eq $good_log}] [tries] [written bench]
 } -result {0 1 {{tran 5e-08 560u 0 1e-07}} {{tran 5e-08 560u 0 1e-07} {tran 1e-06 1m 0 1e-06 uic}}}
 
-test runner-3.1 {a run that stops at the first step converges at half of it} -setup {
-    signoff {RUNNER_STOP_ABOVE 3e-8}
+test runner-3.1 {a run that stops at the first step converges at 0.7 of it} -setup {
+    signoff {RUNNER_STOP_ABOVE 4e-8}
 } -body {
     lassign [drive run [bench bench] $work] status output
     list $status $output [tries] [written bench]
 } -result [list 0 "note: bench: a transient did not converge at 1 times the step; run again\n$good_log" \
-    {{tran 5e-08 560u 0 1e-07} {tran 2.5e-08 560u 0 5e-08}} \
-    {{tran 2.5e-08 560u 0 5e-08} {tran 5e-07 1m 0 5e-07 uic}}]
+    {{tran 5e-08 560u 0 1e-07} {tran 3.5e-08 560u 0 7e-08}} \
+    {{tran 3.5e-08 560u 0 7e-08} {tran 7e-07 1m 0 7e-07 uic}}]
 
 # ngspice prints errors of the meas and write commands that follow a
 # stopped transient, and those must not stop the retries.
 test runner-3.2 {errors after a stopped transient still give a retry} -setup {
-    signoff {RUNNER_STOP_ABOVE 3e-8 RUNNER_FAKE stop_then_error}
+    signoff {RUNNER_STOP_ABOVE 4e-8 RUNNER_FAKE stop_then_error}
 } -body {
     lassign [drive run [bench bench] $work] status output
     list $status [tries]
-} -result {0 {{tran 5e-08 560u 0 1e-07} {tran 2.5e-08 560u 0 5e-08}}}
+} -result {0 {{tran 5e-08 560u 0 1e-07} {tran 3.5e-08 560u 0 7e-08}}}
 
-test runner-3.3 {a run that stops at a quarter of the step too fails} -setup {
+test runner-3.3 {a run that stops at 0.3 of the step too fails} -setup {
     signoff {RUNNER_STOP_ABOVE 1e-9}
 } -body {
     lassign [drive run [bench bench] $work] status output
     list $status [lindex [split $output "\n"] end] [tries]
-} -result [list 1 "drive.py: bench: a transient did not converge at any of 3 steps; see $work/bench.log" \
-    {{tran 5e-08 560u 0 1e-07} {tran 2.5e-08 560u 0 5e-08} {tran 1.25e-08 560u 0 2.5e-08}}]
+} -result [list 1 "drive.py: bench: a transient did not converge at any of 4 steps; see $work/bench.log" \
+    [list {tran 5e-08 560u 0 1e-07} {tran 3.5e-08 560u 0 7e-08} {tran 2.25e-08 560u 0 4.5e-08} \
+    {tran 1.5e-08 560u 0 3e-08}]]
 
 test runner-3.4 {an error line fails at once} -setup {
     signoff {RUNNER_FAKE error}
