@@ -5,13 +5,16 @@
 namespace eval calibrate {
     variable codes        32
     variable middle       16
+    variable units        160
+    variable probes       5
     variable pipe         ""
     variable deck         ""
     variable steps        {1u 0.2u 0.05u 0.01u}
 
-    # Simulations, retries not counted
+    # Five searched codes, the two range ends for the reach and code 1 make
+    # eight transients at most. Retries are not counted.
     variable transients   0
-    variable limit        7
+    variable limit        8
 }
 
 # ----------------------------------------------------------------------------
@@ -58,52 +61,89 @@ proc calibrate::figure {text name} {
 
 # The source charge grows by one unit of its 160-unit array with each trim
 # step and the sink charge does not move, so the anodic excess is close to
-# linear in the code. Measure is a command prefix that takes a trim code and
-# returns {anodic cathodic}; each code is measured once.
+# linear in the code, with a slope near the anodic charge at code 16 over
+# 160. Measure is a command prefix that takes a trim code and returns
+# {anodic cathodic}; each code is measured once.
 proc calibrate::search {measure} {
     variable codes
     variable middle
+    variable units
+    variable probes
     set last    [expr {$codes - 1}]
     set charges [dict create]
 
-    # Middle code, then the end toward balance
-    set excess [excess $measure $middle charges]
+    # Middle code and the nominal slope
+    set code   $middle
+    set excess [excess $measure $code charges]
     if {$excess == 0} {
         return [chosen $charges 1]
     }
-    set end        [expr {$excess > 0 ? 0 : $last}]
-    set end_excess [excess $measure $end charges]
-    if {[sign $end_excess] == [sign $excess]} {
-        lassign [dict get $charges $end] anodic cathodic
-        return [dict create code $end mismatch [mismatch $anodic $cathodic] converged 0 charges $charges]
-    }
+    set side   [sign $excess]
+    set toward [expr {$side > 0 ? 0 : $last}]
+    set slope  [expr {[lindex [dict get $charges $code] 0] / double($units)}]
 
-    # Interpolated code, final when it lies within half a step of balance,
-    # where no neighbour can come closer while the charge is linear in the
-    # code
-    set position    [expr {$middle + ($end - $middle) * $excess / ($excess - $end_excess)}]
-    set code        [expr {round($position)}]
-    set code_excess [excess $measure $code charges]
-    set side        [sign $code_excess]
-    set step_charge [expr {abs(($end_excess - $excess) / double($end - $middle))}]
-    if {abs($code_excess) <= $step_charge / 2} {
-        return [chosen $charges 1]
-    }
-
-    # Neighbour toward the sign change, and at most one step more
-    if {$side != 0} {
-        set next $code
-        for {set step 0} {$step < 2} {incr step} {
-            set next [expr {$next - $side}]
-            if {$next < 0 || $next > $last} {
-                break
-            }
-            if {[sign [excess $measure $next charges]] != $side} {
-                break
+    # Estimate from the nominal slope, then secants through the last two
+    # codes measured
+    while {true} {
+        # Balance past a measured end of the same sign
+        if {$slope > 0} {
+            set position [expr {$code - $excess / $slope}]
+            set end      [expr {$position < 0 ? 0 : ($position > $last ? $last : "")}]
+            if {$end ne "" && [dict exists $charges $end] && [sign [excess $measure $end charges]] == $side} {
+                return [stranded $charges $end]
             }
         }
+
+        # A code within half a step of balance is final, because no other
+        # code can come closer while the charge is linear in the code.
+        if {abs($excess) <= abs($slope) / 2} {
+            return [chosen $charges 1]
+        }
+
+        # A flat or falling trim would send the secant away from balance,
+        # so the end toward balance by the nominal slope is measured instead.
+        if {$slope <= 0} {
+            set known      [dict exists $charges $toward]
+            set end_excess [excess $measure $toward charges]
+            if {[sign $end_excess] == $side} {
+                return [stranded $charges $toward]
+            }
+            if {$known} {
+                break
+            }
+            set slope  [expr {($end_excess - $excess) / double($toward - $code)}]
+            set code   $toward
+            set excess $end_excess
+            continue
+        }
+
+        # Next code, one kept back for the neighbour
+        set next [expr {round(min($last, max(0, $position)))}]
+        if {[dict exists $charges $next] || [dict size $charges] >= $probes - 1} {
+            break
+        }
+        set next_excess [excess $measure $next charges]
+        set slope  [expr {($next_excess - $excess) / double($next - $code)}]
+        set code   $next
+        set excess $next_excess
     }
-    return [chosen $charges 1]
+
+    # Neighbour toward the sign change
+    set next [expr {$code - [sign $excess]}]
+    if {$next >= 0 && $next <= $last && [dict size $charges] < $probes} {
+        excess $measure $next charges
+    }
+
+    # A search that never saw the sign change has not shown that the trim
+    # reaches balance, so it does not count as converged.
+    set changed 0
+    foreach pair [dict values $charges] {
+        lassign $pair anodic cathodic
+        if {[sign [expr {$anodic - $cathodic}]] != $side} {
+            set changed 1
+        }
+    }
+    return [chosen $charges $changed]
 }
 
 proc calibrate::sign {value} {
@@ -128,6 +168,12 @@ proc calibrate::measured {measure code charges_name} {
         dict set charges $code $pair
     }
     return [dict get $charges $code]
+}
+
+# End code of a balance outside the range, not converged
+proc calibrate::stranded {charges end} {
+    lassign [dict get $charges $end] anodic cathodic
+    return [dict create code $end mismatch [mismatch $anodic $cathodic] converged 0 charges $charges]
 }
 
 # Measured code of least mismatch; of two equal ones, the nearer to 16

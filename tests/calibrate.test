@@ -109,6 +109,13 @@ proc search_table {position table} {
     return [calibrate::search [list ::table_pulse [anodic $position] $table]]
 }
 
+# Measure command: the linear model with every trim bit inverted, so that
+# code c gives the charge of code 31 - c
+proc inverted_pulse {cathodic code} {
+    counted $code
+    return [list [anodic [expr {31 - $code}]] $cathodic]
+}
+
 # Anodic charge with a quadratic term of a given weight
 proc curved {code weight} {
     global middle unit_step
@@ -316,58 +323,97 @@ test calibrate-3.20 {every position across the range finds the nearest code} -bo
     set wrong
 } -result {}
 
-# Anodic below cathodic at code 16 sends the search up to code 31, and
-# above it down to code 0.
+# Anodic below cathodic at code 16 sends the estimate up, and above it
+# down. At 20.3 the excess at code 16 is -0.258 nC, 4.3 nominal steps of
+# 0.06 nC, so the estimate is code 20, whose excess of -0.018 nC is inside
+# half the measured step of 0.06 nC.
 test calibrate-3.21 {an anodic charge short at code 16 searches upward} -body {
     set found [search_at 20.3]
     list [dict get $found code] [dict get $found converged] $order
-} -result {20 1 {16 31 20}}
+} -result {20 1 {16 20}}
 
 test calibrate-3.22 {an anodic charge over at code 16 searches downward} -body {
     set found [search_at 11.7]
     list [dict get $found code] [dict get $found converged] $order
-} -result {12 1 {16 0 12}}
+} -result {12 1 {16 12}}
+
+# A trim step 5 % above or below nominal moves the first estimate by 5 %
+# of its distance from code 16, and the secant corrects it.
+test calibrate-3.23 {a trim step 5 % off nominal finds the nearest code} -body {
+    set wrong {}
+    foreach scale {1.05 0.95} {
+        set step [expr {$scale * $unit_step}]
+        for {set quarter -8} {$quarter <= 132} {incr quarter} {
+            if {$quarter % 4 == 2} {
+                continue
+            }
+            set position [expr {$quarter / 4.0}]
+            set expected [expr {min(31, max(0, round($position)))}]
+            set found    [search_at $position $step]
+            set total    [lindex [call_counts] 0]
+            if {[dict get $found code] != $expected || $total > 3} {
+                lappend wrong "$scale at $position: [dict get $found code], not $expected, $total calls"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# Step 5 % steep. At 27 the estimate is 16 + 1.05 x 11 = 27.55, so code 28,
+# one step over; at 5 it is 16 - 1.05 x 11 = 4.45, so code 4, one step
+# under; at 20.3 it is 20.515, so code 21, 0.7 of a step over. The secant
+# through code 16 and the estimate is exact on a linear trim.
+set number 24
+foreach {position expected order_expected} {27 27 {16 28 27}  5 5 {16 4 5}  20.3 20 {16 21 20}} {
+    test calibrate-3.$number "a steep trim step at $position needs a secant to code $expected" -body {
+        set found [search_at $position [expr {1.05 * $unit_step}]]
+        list [dict get $found code] [dict get $found converged] $order
+    } -result [list $expected 1 $order_expected]
+    incr number
+}
 
 # ----------------------------------------------------------------------------
 # Choice between measured codes
 # ----------------------------------------------------------------------------
 
-# Codes 20 and 21 are set to unequal mismatches, each more than half a
-# step (0.03 nC) off balance, so that the neighbour is measured; a balance
-# at 20.3 measures 20 first and one at 20.7 measures 21 first.
+# Codes 20 and 21 are set to unequal mismatches. The first estimate is
+# code 20 for a balance at 20.3 and code 21 for one at 20.7, more than half
+# the step measured from code 16 off balance, so that the secant goes on to
+# the other code.
 set first_worse_low   {20 {9.76e-9 9.80e-9} 21 {9.83e-9 9.80e-9}}
 set first_worse_high  {20 {9.77e-9 9.80e-9} 21 {9.84e-9 9.80e-9}}
 set first_better_low  {20 {9.76e-9 9.80e-9} 21 {9.85e-9 9.80e-9}}
 set first_better_high {20 {9.75e-9 9.80e-9} 21 {9.84e-9 9.80e-9}}
 
 set number 0
-foreach {table position first expected} [list \
-    $first_worse_low   20.3 20 21 \
-    $first_worse_high  20.7 21 20 \
-    $first_better_low  20.3 20 20 \
-    $first_better_high 20.7 21 21] {
-    test calibrate-4.$number "code $first measured first, code $expected has less mismatch" -body {
+foreach {table position measured expected} [list \
+    $first_worse_low   20.3 {16 20 21} 21 \
+    $first_worse_high  20.7 {16 21 20} 20 \
+    $first_better_low  20.3 {16 20 21} 20 \
+    $first_better_high 20.7 {16 21 20} 21] {
+    test calibrate-4.$number "code [lindex $measured 1] measured first, code $expected has less mismatch" -body {
         set found [search_table $position $table]
-        list [lindex $order 2] [dict get $found code]
-    } -result [list $first $expected]
+        list $order [dict get $found code]
+    } -result [list $measured $expected]
     incr number
 }
 
 # Swapped charges give exactly equal mismatches, so the tie goes to the code
-# nearer 16 on either side of it and in either order.
-set high_tie {20 {9.7e-9 9.8e-9} 21 {9.8e-9 9.7e-9}}
-set low_tie  {11 {9.7e-9 9.8e-9} 12 {9.8e-9 9.7e-9}}
+# nearer 16 on either side of it and in either order. Each code of a pair
+# is 0.05 nC off, so that the secant from the first goes to the second.
+set high_tie {20 {9.80e-9 9.85e-9} 21 {9.85e-9 9.80e-9}}
+set low_tie  {11 {9.30e-9 9.35e-9} 12 {9.35e-9 9.30e-9}}
 
 set number 4
-foreach {table position first expected} [list \
-    $high_tie 20.3 20 20 \
-    $high_tie 20.7 21 20 \
-    $low_tie  11.3 11 12 \
-    $low_tie  11.7 12 12] {
-    test calibrate-4.$number "equal mismatch with code $first measured first picks $expected" -body {
+foreach {table position measured expected} [list \
+    $high_tie 20.3 {16 20 21} 20 \
+    $high_tie 20.7 {16 21 20} 20 \
+    $low_tie  11.3 {16 11 12} 12 \
+    $low_tie  11.7 {16 12 11} 12] {
+    test calibrate-4.$number "equal mismatch with code [lindex $measured 1] measured first picks $expected" -body {
         set found [search_table $position $table]
-        list [lindex $order 2] [dict get $found code] [dict get $found converged]
-    } -result [list $first $expected 1]
+        list $order [dict get $found code] [dict get $found converged]
+    } -result [list $measured $expected 1]
     incr number
 }
 
@@ -376,10 +422,10 @@ test calibrate-4.8 {an exact balance at code 16 ends the search there} -body {
     list [dict get $found code] [dict get $found mismatch] [dict get $found converged] $order
 } -result {16 0.0 1 16}
 
-test calibrate-4.9 {an exact balance at the interpolated code ends the search} -body {
+test calibrate-4.9 {an exact balance at the estimated code ends the search} -body {
     set found [search_table 23.2 {23 {9.9e-9 9.9e-9}}]
     list [dict get $found code] [dict get $found mismatch] [dict get $found converged] $order
-} -result {23 0.0 1 {16 31 23}}
+} -result {23 0.0 1 {16 23}}
 
 # Quadratic weights of 3 bend the trim by up to 0.03 of the charge at the
 # ends, several codes against the linear model.
@@ -400,14 +446,14 @@ test calibrate-4.10 {a quadratic trim ends within one code of the best} -body {
     set wrong
 } -result {}
 
-test calibrate-4.11 {the quadratic trim moves the interpolated code off the best} -body {
+test calibrate-4.11 {the quadratic trim moves the first estimate off the best} -body {
     set off 0
     foreach weight {-3 3} {
         for {set quarter 1} {$quarter < 124} {incr quarter} {
             set cathodic [curved [expr {$quarter / 4.0}] $weight]
             uncounted
             calibrate::search [list ::curved_pulse $weight $cathodic]
-            if {[llength $order] > 2 && [lindex $order 2] != [best_code $weight $cathodic]} {
+            if {[llength $order] > 1 && [lindex $order 1] != [best_code $weight $cathodic]} {
                 incr off
             }
         }
@@ -471,6 +517,61 @@ test calibrate-5.7 {balance a tenth of a step past either end does not converge}
     }
 } -result {{31 0 {16 31}} {0 0 {16 0}}}
 
+# A falling trim with the balance over half a step from code 16 leaves the
+# secant with a falling slope, so the search measures the end toward balance
+# by the nominal slope and finds the same sign there.
+test calibrate-5.8 {a falling trim ends at an end code, not converged} -body {
+    set wrong {}
+    for {set quarter -8} {$quarter <= 132} {incr quarter} {
+        set position [expr {$quarter / 4.0}]
+        if {abs($position - 16) <= 0.5} {
+            continue
+        }
+        set expected [expr {$position > 16 ? 0 : 31}]
+        set found    [search_at $position [expr {-$unit_step}]]
+        set total    [lindex [call_counts] 0]
+        if {[dict get $found code] != $expected || [dict get $found converged] || $total > 3} {
+            lappend wrong "$position: [dict get $found code], not $expected, $total calls"
+        }
+    }
+    set wrong
+} -result {}
+
+# Inverted trim bits with the balance at 17.1, as the channel at tt. Code 16
+# gives the charge of code 15, 2.1 steps short, so the estimate is code 18,
+# which gives that of code 13, 4.1 steps short. Code 31 gives that of code
+# 0, 8.64 nC against 9.666 nC: 100 x 1.026 / 9.153 = 11.2094 %.
+test calibrate-5.9 {inverted trim bits end at code 31, not converged} -body {
+    uncounted
+    set found [calibrate::search [list ::inverted_pulse [anodic 17.1]]]
+    list [dict get $found code] [dict get $found converged] \
+        [format %.4f [dict get $found mismatch]] $order
+} -result {31 0 11.2094 {16 18 31}}
+
+# A flat trim gives a secant slope of zero. At 20.3: 100 x 0.258 / 9.729
+# = 2.651866 %, at 11.7: 100 x 0.258 / 9.471 = 2.724105 %, and at 40, whose
+# estimate is code 31 itself: 100 x 1.44 / 10.32 = 13.953488 %.
+set number 10
+foreach {position expected measured mismatch} {
+    20.3 31 {16 20 31} 2.651866
+    11.7  0 {16 12 0}  2.724105
+    40   31 {16 31}    13.953488
+} {
+    test calibrate-5.$number "a flat trim against a balance at $position ends at code $expected" -body {
+        uncounted
+        set found [calibrate::search [list ::linear_pulse 0 [anodic $position]]]
+        list [dict get $found code] [dict get $found converged] \
+            [format %.6f [dict get $found mismatch]] $order
+    } -result [list $expected 0 $mismatch $measured]
+    incr number
+}
+
+test calibrate-5.13 {a flat trim within half a step of balance ends at code 16} -body {
+    uncounted
+    set found [calibrate::search [list ::linear_pulse 0 [anodic 16.4]]]
+    list [dict get $found code] [dict get $found converged] $order
+} -result {16 1 16}
+
 # ----------------------------------------------------------------------------
 # Search cost and failures
 # ----------------------------------------------------------------------------
@@ -488,42 +589,91 @@ test calibrate-6.0 {a search measures at most 5 codes, each once} -body {
     set over
 } -result {}
 
-# Code 16, code 31, the interpolated code 17 and its neighbour 18
-test calibrate-6.1 {a typical search measures 3 codes} -body {
+# Code 16 and the estimate, code 17
+test calibrate-6.1 {a typical search measures 2 codes} -body {
     search_at 17.4
+    call_counts
+} -result {2 1}
+
+# Step 5 % steep: code 16, the estimate 28 and the secant's code 27
+test calibrate-6.2 {a search whose estimate is a step off measures 3 codes} -body {
+    search_at 27 [expr {1.05 * $unit_step}]
     call_counts
 } -result {3 1}
 
-# A trim step is 0.06 nC of anodic charge. At a balance of 17.6 the
-# cathodic charge is 9.696 nC; code 18 is set 0.029 nC over it, just inside
-# half a step, and then 0.031 nC over it, just past.
-test calibrate-6.5 {the interpolated code just inside half a step ends the search} -body {
-    set found [search_table 17.6 {18 {9.725e-9 9.696e-9}}]
-    list [dict get $found code] $order
-} -result {18 {16 31 18}}
+# A balance exactly between two codes puts the estimated code half a step
+# off, where rounding of the charges can fail the test by a few ulp and
+# take a third code.
+test calibrate-6.3 {a trim of nominal step measures at most 2 codes} -body {
+    set over {}
+    for {set quarter -8} {$quarter <= 132} {incr quarter} {
+        set position [expr {$quarter / 4.0}]
+        set most     [expr {$quarter % 4 == 2 ? 3 : 2}]
+        search_at $position
+        set total [lindex [call_counts] 0]
+        if {$total > $most} {
+            lappend over "$position: $total calls"
+        }
+    }
+    set over
+} -result {}
 
-test calibrate-6.6 {the interpolated code just past half a step measures its neighbour} -body {
+# A trim step is 0.06 nC of anodic charge. At a balance of 17.6 the
+# cathodic charge is 9.696 nC and code 16's excess is -0.096 nC, so the
+# estimate is code 18, set e nC over. Half the step measured between 16
+# and 18 is (e + 0.096) / 4, so code 18 is within half a step up to e =
+# 0.032 nC. Code 18 is set 0.031 nC over, just inside, and then 0.033 nC
+# over, just past, where the secant through 16 and 18 gives 18 - 0.033 /
+# 0.0645 = 17.49, so code 17.
+test calibrate-6.4 {the estimated code just inside half a step ends the search} -body {
     set found [search_table 17.6 {18 {9.727e-9 9.696e-9}}]
     list [dict get $found code] $order
-} -result {18 {16 31 18 17}}
+} -result {18 {16 18}}
 
-test calibrate-6.2 {the charges returned are those measured} -body {
+test calibrate-6.5 {the estimated code just past half a step goes on to the secant's} -body {
+    set found [search_table 17.6 {18 {9.729e-9 9.696e-9}}]
+    list [dict get $found code] $order
+} -result {18 {16 18 17}}
+
+# A quadratic weight of 5 flattens the trim toward code 0, where the secant
+# from above creeps down a code or two at a time. With the balance at code
+# 1 the excess at code 2 is still 0.0056 nC over, and code 1 would be the
+# sixth code measured. No code past balance was measured, so the search
+# does not count as converged.
+test calibrate-6.6 {a search stops after 5 codes} -body {
+    uncounted
+    set found [calibrate::search [list ::curved_pulse 5 [curved 1 5]]]
+    list [dict get $found code] [dict get $found converged] $order
+} -result {2 0 {16 8 5 3 2}}
+
+test calibrate-6.7 {one more code allowed is the sixth, code 1} -setup {
+    set calibrate::probes 6
+} -body {
+    uncounted
+    set found [calibrate::search [list ::curved_pulse 5 [curved 1 5]]]
+    list [dict get $found code] [dict get $found converged] $order
+} -cleanup {
+    set calibrate::probes 5
+} -result {1 1 {16 8 5 3 2 1}}
+
+test calibrate-6.8 {the charges returned are those measured} -body {
     set found [search_at 17.4]
     expr {[lsort -integer [dict keys [dict get $found charges]]] eq [lsort -integer [dict keys $calls]]}
 } -result 1
 
+# Balance at code 5, which is the first estimate
 proc failing_pulse {code} {
-    if {$code == 0} {
-        error "calibrate: ngspice stopped at code 0"
+    if {$code == 5} {
+        error "calibrate: ngspice stopped at code 5"
     }
     return [list [anodic $code] [anodic 5]]
 }
 
-test calibrate-6.3 {a failed measurement fails the search} -body {
+test calibrate-6.9 {a failed measurement fails the search} -body {
     calibrate::search ::failing_pulse
-} -returnCodes error -result {calibrate: ngspice stopped at code 0}
+} -returnCodes error -result {calibrate: ngspice stopped at code 5}
 
-test calibrate-6.4 {a negative cathodic charge fails the search} -body {
+test calibrate-6.10 {a negative cathodic charge fails the search} -body {
     search_against [expr {-[anodic 16]}]
 } -returnCodes error -match glob -result {calibrate: phase charge '-*' is not a positive number}
 
@@ -531,15 +681,26 @@ proc short_pulse {code} {
     return [list [anodic $code]]
 }
 
+proc short_later_pulse {code} {
+    if {$code == 5} {
+        return [list [anodic $code]]
+    }
+    return [list [anodic $code] [anodic 5]]
+}
+
 proc garbled_pulse {code} {
     return [list [anodic $code] 9.4e-0x]
 }
 
-test calibrate-6.5 {a measurement of one charge fails the search} -body {
+test calibrate-6.11 {a measurement of one charge fails the search} -body {
     calibrate::search ::short_pulse
 } -returnCodes error -result {calibrate: trim code 16 gave '9.6e-9', not two charges}
 
-test calibrate-6.6 {a garbled charge fails the search} -body {
+test calibrate-6.12 {one charge at the estimated code fails the search} -body {
+    calibrate::search ::short_later_pulse
+} -returnCodes error -match glob -result {calibrate: trim code 5 gave '*', not two charges}
+
+test calibrate-6.13 {a garbled charge fails the search} -body {
     calibrate::search ::garbled_pulse
 } -returnCodes error -result {calibrate: phase charge '9.4e-0x' is not a positive number}
 
@@ -554,24 +715,30 @@ test calibrate-7.0 {the reach of a linear trim} -body {
     list [near $down 10.0] [near $up 9.375]
 } -result {ok ok}
 
-test calibrate-7.1 {reach measures only the codes the search did not} -body {
-    set found [search_at 17.4]
-    set searched [dict keys $calls]
-    uncounted
-    lassign [calibrate::reach [list ::linear_pulse $unit_step [anodic 17.4]] [dict get $found charges]] down up charges
-    list [lsort -integer [dict keys $calls]] \
-        [expr {[lsort -integer [dict keys $charges]] eq [lsort -integer -unique [concat $searched 0 31]]}]
-} -result {0 1}
+# The search at 30.6 measures codes 16 and 31, and the one at 17.4 codes 16
+# and 17.
+set number 1
+foreach {position expected} {30.6 0  17.4 {0 31}} {
+    test calibrate-7.$number "reach after a search at $position measures codes $expected only" -body {
+        set found [search_at $position]
+        set searched [dict keys $calls]
+        uncounted
+        lassign [calibrate::reach [list ::linear_pulse $unit_step [anodic $position]] [dict get $found charges]] down up charges
+        list [lsort -integer [dict keys $calls]] \
+            [expr {[lsort -integer [dict keys $charges]] eq [lsort -integer -unique [concat $searched 0 31]]}]
+    } -result [list $expected 1]
+    incr number
+}
 
 # A step of 0.5 %: 16 x 0.5 = 8.0 % down and 15 x 0.5 = 7.5 % up. The up
 # reach is short of the rows' 8 %, which the routine reports and the row
 # trim_up judges.
-test calibrate-7.2 {a short reach is reported, not refused} -body {
+test calibrate-7.3 {a short reach is reported, not refused} -body {
     lassign [calibrate::reach [list ::linear_pulse 0.005 [anodic 16 0.005]] {}] down up
     list [near $down 8.0] [near $up 7.5] [expr {$up < $reach_minimum}]
 } -result {ok ok 1}
 
-test calibrate-7.3 {a garbled charge fails the reach} -body {
+test calibrate-7.4 {a garbled charge fails the reach} -body {
     calibrate::reach ::garbled_pulse {}
 } -returnCodes error -result {calibrate: phase charge '9.4e-0x' is not a positive number}
 
@@ -674,6 +841,15 @@ proc fake_lines {} {
     return [split [string trimright [read_text $fake_log] \n] \n]
 }
 
+proc fake_trims {} {
+    lmap line [fake_lines] {
+        if {![string match "alterparam trim = *" $line]} {
+            continue
+        }
+        lindex $line end
+    }
+}
+
 proc fake_steps {} {
     lmap line [fake_lines] {
         if {![string match "tran *" $line]} {
@@ -773,15 +949,16 @@ test calibrate-10.8 {an ngspice that cannot read its deck fails the start} -body
     calibrate::stop
 } -returnCodes error -match glob -result {calibrate: ngspice stopped before the end of its commands*}
 
-test calibrate-10.9 {the seventh transient runs and the eighth is refused} -setup {
+# Five searched codes, codes 0 and 31 for the reach and code 1
+test calibrate-10.9 {the eighth transient runs and the ninth is refused} -setup {
     fake_start normal
 } -body {
-    set calibrate::transients 6
+    set calibrate::transients 7
     calibrate::simulate 15 20
     list [catch {calibrate::simulate 15 21} message] $message [fake_steps]
 } -cleanup {
     calibrate::stop
-} -result {1 {calibrate: more than 7 transients asked for} 1u}
+} -result {1 {calibrate: more than 8 transients asked for} 1u}
 
 # ----------------------------------------------------------------------------
 # Main on a stand-in ngspice
@@ -807,19 +984,19 @@ test calibrate-11.0 {main at a corner prints every figure} -body {
     "untrimmed_pct = 2.6519"
     "converged = 1"} \n]]
 
-# Codes 16, 31, 20 and 21, then code 0 for the reach and code 1 at 20
+# Codes 16 and 20, then codes 0 and 31 for the reach and code 1 at 20
 test calibrate-11.1 {main at a corner runs 5 transients and writes the code} -body {
     main_at 20.3
-    list [llength [fake_steps]] [read_text [file join $work trim_code.txt]]
-} -result [list 5 "corner tt sample none trim_code 20\n"]
+    list [llength [fake_steps]] [fake_trims] [read_text [file join $work trim_code.txt]]
+} -result [list 5 {16 20 0 31 20} "corner tt sample none trim_code 20\n"]
 
 test calibrate-11.2 {main on a sample leaves out the reach and code 1} -body {
-    list [main_at 20.3 SIGNOFF_SEED 3] [llength [fake_steps]] [read_text [file join $work trim_code.txt]]
+    list [main_at 20.3 SIGNOFF_SEED 3] [llength [fake_steps]] [fake_trims] [read_text [file join $work trim_code.txt]]
 } -result [list [list 0 [join {
     "mismatch_pct = 0.1828"
     "trim_code = 20"
     "untrimmed_pct = 2.6519"
-    "converged = 1"} \n]] 3 "corner tt sample 3 trim_code 20\n"]
+    "converged = 1"} \n]] 2 {16 20} "corner tt sample 3 trim_code 20\n"]
 
 # Balance at 33. At code 31, 100 x 0.12 / 10.56 = 1.136364 %, and the same
 # at DAC code 1. At code 16, 100 x 1.02 / 10.11 = 10.089021 %.
@@ -834,6 +1011,12 @@ test calibrate-11.3 {main past the top of the range reports no convergence} -bod
     "mismatch_code1_pct = 1.1364"
     "untrimmed_pct = 10.0890"
     "converged = 0"} \n]]
+
+# Codes 16 and 31, code 0 for the reach and code 1 at 31
+test calibrate-11.5 {main past the top of the range runs 4 transients} -body {
+    main_at 33
+    list [llength [fake_steps]] [fake_trims] [read_text [file join $work trim_code.txt]]
+} -result [list 4 {16 31 0 31} "corner tt sample none trim_code 31\n"]
 
 test calibrate-11.4 {main fails on a garbled reply and writes no code} -body {
     set result [main_at 20.3 CALIBRATE_FAKE garbled]

@@ -52,7 +52,7 @@ The benches in benches/ print the figures that the rows name. Every channel benc
 | linearity | benches/transient.py on one transient that steps through every code, then benches/linearity.py | dnl, inl |
 | calibrate | `tclsh calibrate/calibrate.tcl`, the calibration routine | mismatch, trim reach |
 
-The calibration routine drives one ngspice process in pipe mode. It measures trim code 16 and the end of the range on the side of balance, interpolates, and checks the estimated code and its neighbours. benches/loop_gain.sp breaks each conveyor loop at its amplifier's output and runs outside signoff, as doc/output_stage.rst describes.
+The calibration routine drives one ngspice process in pipe mode. It measures trim code 16, estimates the balancing code from the nominal trim step of one unit in 160, and refines the estimate by the secant through the measured codes until a code lies within half a step of balance. benches/loop_gain.sp breaks each conveyor loop at its amplifier's output and runs outside signoff, as doc/output_stage.rst describes.
 
 ## 4 Layout of the project
 
