@@ -6,11 +6,6 @@ compliance bench: current change from 1 kOhm to 25 kOhm at codes 8 and 15
 .include $ROOT/benches/hookup.spice
 .include $ROOT/benches/pulse_train.spice
 
-* A charge tolerance of 1 pC lets the steps pass over the logic edges,
-* whose node charges are near 1 fC. It cut a transient's time by four and
-* moved the phase charges by under 0.002 % at tt.
-.option chgtol=1e-12
-
 * Each transient stops 5 us after the anodic phase, because the shorting
 * interval carries no figure, and ends each phase's current as the mean of
 * its last 5 us.

@@ -6,11 +6,6 @@ fullscale bench: mean electrode current of each full-scale phase
 .include $ROOT/benches/hookup.spice
 .include $ROOT/benches/pulse_train.spice
 
-* A charge tolerance of 1 pC lets the steps pass over the logic edges,
-* whose node charges are near 1 fC. It cut a transient's time by four and
-* moved the phase charges by under 0.002 % at tt.
-.option chgtol=1e-12
-
 * The mean runs from 20 us after each phase starts to its end, so that the
 * edges stay out of it.
 .control

@@ -6,7 +6,6 @@
 * A bench sets its own values by .param after this file, or by alterparam
 * and reset. Codes and trims are whole numbers, decoded to bit levels here.
 .param code  = 15
-.param swept = 0
 .param trim  = 16
 .param load  = 1k
 .param cap   = 100n
@@ -26,13 +25,11 @@ VDD   VDD    0    {vdd}
 VSS   VSS    0    0
 IREF  VDD    IREF 2.56u
 
-* Codes, unless the bench sweeps them with its own sources
-.if (swept == 0)
+* Codes
 VC0   CODE0  0    {vdd * (floor(code / 1)  - 2 * floor(code / 2))}
 VC1   CODE1  0    {vdd * (floor(code / 2)  - 2 * floor(code / 4))}
 VC2   CODE2  0    {vdd * (floor(code / 4)  - 2 * floor(code / 8))}
 VC3   CODE3  0    {vdd * (floor(code / 8)  - 2 * floor(code / 16))}
-.endif
 
 * Trims
 VT0   TRIM0  0    {vdd * (floor(trim / 1)  - 2 * floor(trim / 2))}

@@ -6,11 +6,6 @@ supply bench: supply current in the full-scale phases and between pulses
 .include $ROOT/benches/hookup.spice
 .include $ROOT/benches/pulse_train.spice
 
-* A charge tolerance of 1 pC lets the steps pass over the logic edges,
-* whose node charges are near 1 fC. It cut a transient's time by four and
-* moved the phase charges by under 0.002 % at tt.
-.option chgtol=1e-12
-
 * A longer period leaves 20 us between the release of SHORT at 389 us and
 * the next pulse, so that the idle current is read as it stands between
 * pulses. IREF draws from VDD, so the current of VDD holds it too.

@@ -233,11 +233,6 @@ proc calibrate::deck {path header netlist} {
     # SHORT stays released after the anodic phase, so that the anodic
     # window counts the electrode current alone
     puts $file ".param hold = 100u"
-
-    # A charge tolerance of 1 pC lets the steps pass over the logic edges,
-    # whose node charges are near 1 fC. It cut one transient's time by four
-    # and moved the phase charges by under 0.002 % at tt.
-    puts $file ".option chgtol=1e-12"
     puts $file ".end"
     close $file
 }

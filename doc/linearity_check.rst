@@ -2,14 +2,14 @@ DAC linearity of the stimulator channel
 =======================================
 
 This note gives the static DNL and INL of the channel's amplitude DAC, measured at the electrode in both polarities.
-The bench that CI runs now steps the codes through one transient, as section 8 describes, and its figures agree with the operating points of sections 1 to 7 to 2 nA.
+Section 8 records a bench that stepped the codes through one transient, which was tried and dropped.
 Sections 2 to 6 give the figures of the channel schematic channel/stim_channel.spice as of commit 7eebb71, which included the bias capacitor XCASC.
 Section 7 gives those of the schematic with the keep-alive bias and without XCASC.
 
 1 Method
 --------
 
-The deck benches/linearity_dc.sp (until the stepped bench, benches/linearity.sp) loads E1 and E2 with 1 kOhm alone, because the electrode capacitor would block the DC current.
+The deck benches/linearity.sp loads E1 and E2 with 1 kOhm alone, because the electrode capacitor would block the DC current.
 EN is high, SHORT is low and TRIM is at code 16.
 One ngspice process solves the DC operating point of every code from 0 to 15, first with ANODIC high and CATHODIC low, then the reverse.
 The loop changes the code and phase inputs with ``alter`` between operating points, so a Monte Carlo sample keeps its mismatch for all 32 points.
@@ -288,14 +288,12 @@ At every corner the two benches' full-scale currents agree within 0.06 % in both
 8 Stepped codes in one transient
 --------------------------------
 
-Once both conveyor loops stayed in regulation between phases, no operating point of the channel converged by a direct Newton solve, and each needed gmin stepping, about 1.9 s at tt.
-The bench benches/linearity.sp therefore runs one transient instead.
-ANODIC is high for 16 dwells of 8 us while the code inputs count from 0 to 15, the channel idles for 16 dwells, and CATHODIC is high for the next 16 while the codes count again.
-Each current is the mean of the last microsecond of its dwell.
-A cathodic phase straight after the anodic one stopped the transient at the handover at two corners, hence the idle dwells.
-The deck benches/linearity_dc.sp keeps the operating points of section 1, now as DC sweeps of the two low code bits, and serves as the second simulation of the figures.
+Once both conveyor loops stayed in regulation between phases, no operating point of the channel converged by a direct Newton solve, and each needed gmin stepping, about 1.9 s of one core at tt.
+The deck now solves the four codes of each pair of high bits in one DC sweep of the two low bits, with ``noopiter`` and ``nodedamping``, which took a third fewer iterations than the plain operating points for the same currents.
 
-Table 6 compares the two at ff_cold_high on the present schematic, from ``signoff sim signoff/stim_channel.toml linearity --schematic --corner ff_cold_high --samples 0`` and the same bench with the deck benches/linearity_dc.sp.
+A bench that stepped the codes through one transient was tried in its place.
+ANODIC was high for 16 dwells of 8 us while the code inputs counted from 0 to 15, the channel idled for 16 dwells, and CATHODIC was high for the next 16 while the codes counted again, and each current was the mean of the last microsecond of its dwell.
+Table 6 compares it with the operating points at ff_cold_high on the present schematic.
 
 .. list-table:: Table 6. Stepped transient against operating points, ff_cold_high
    :header-rows: 1
@@ -317,5 +315,5 @@ Table 6 compares the two at ff_cold_high on the present schematic, from ``signof
      - within 1 nA
      -
 
-Code 0 settles slowest, because the keep-alive current alone charges the source half's gate node at the start of each phase.
-With dwells of 4 us it read 13 nA and 26 nA off, and the DNL 0.0083 LSB, which set the dwell at 8 us.
+The figures agree, but with a charge tolerance of 1 pC, which made it faster than the operating points, the transient stopped with "Timestep too small" at every retried step in 34 of 40 Monte Carlo samples of a sign-off run.
+The operating points, which converge at every point, therefore stay the bench.

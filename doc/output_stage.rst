@@ -176,7 +176,7 @@ The pulse bench's ripple at code 1 (section 5) is the transient check that no lo
 The idle channel's operating point was solved with the hook-up of benches/hookup.spice at every corner, with SHORT low and with SHORT high, EN high, code 15 and trim 16.
 The first Newton solve from the all-zero guess meets a singular matrix, which KLU names at node e1.
 In that guess every switch on E1 is off and the electrode capacitor is open at DC, so E1, EM, EC and E2 have no DC path.
-The option noopiter skips that solve and goes straight to gmin stepping. benches/pulse_train.spice and the states bench set it, and so does the calibration deck. The linearity bench does without, because its electrode resistor reaches E2 at DC, and a direct solve is faster for its 32 operating points.
+The option noopiter skips that solve and goes straight to gmin stepping. benches/pulse_train.spice, the states bench, the linearity bench and the calibration deck set it.
 Table 4 gives the result.
 
 .. list-table:: Table 4. Idle operating point, VDD current with IREF in uA
@@ -224,6 +224,7 @@ Two measures keep the benches running.
 The pulse bench integrates with second-order Gear at trtol=1, at which all 20 of its transients over the corners ran through, where the default trtol of 7 stopped three of them at every maximum step down to 12.5 ns.
 The other transient benches run through benches/transient.py, which runs a deck again at half and a quarter of its steps when a transient stops.
 Backward Euler at the benches' steps stopped none of the fullscale, compliance and supply runs at any corner.
+A charge tolerance (chgtol) of 1 pC cut one calibration transient's time by four, with the phase charges unchanged to 0.002 %, but with it the fullscale, compliance and supply transients stopped at ff_cold_high at every retried step, so the benches keep the default.
 
 5 Pulse bench
 -------------

@@ -792,7 +792,6 @@ test calibrate-9.0 {the deck includes the shared hook-up by absolute paths} -bod
     ".include \"[file join $root benches hookup.spice]\"" \
     ".include \"[file join $root benches pulse_train.spice]\"" \
     ".param hold = 100u" \
-    ".option chgtol=1e-12" \
     ".end"]
 
 test calibrate-9.1 {a root without benches/hookup.spice fails} -setup {
