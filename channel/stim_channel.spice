@@ -159,11 +159,12 @@ XKEEPO KN2  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
 
 * Source half: NMOS input pair, PMOS mirror load, PMOS common-source output
 * with Miller compensation. OUT falls when INP rises above INN. The Miller
-* capacitor is a MIM of six 10 um plates, 0.91 pF in all: a MOS capacitor
+* capacitor is a MIM of three 10 um plates, 0.45 pF in all: a MOS capacitor
 * left inversion at low codes and the loop then oscillated. A long PMOS in
-* triode, about 150 kOhm, lies in series with it, because the output
-* stage's gm at 0.64 uA put the right-half-plane zero of the bare Miller
-* capacitor near twice the unity-gain frequency.
+* triode, of the order of 100 kOhm, lies in series with it and moves the
+* capacitor's zero from the right half-plane, where it sat near the
+* unity-gain frequency, into the left. The output stage runs at 1.28 uA so
+* that the cascode gate slews to its full-scale voltage within settling.
 .subckt amp_source VDD VSS INP INN OUT G
 XPAIR  VSS TAIL INP INN LOAD STAGE pair_nmos_abba
 XTAIL  TAIL  G     VSS VSS sg13_hv_nmos w=2u  l=8u  ng=2

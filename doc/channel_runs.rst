@@ -13,7 +13,173 @@ The note Output stage between and within phases gives the present design of the 
 1 Present figures
 -----------------
 
-PRESENT_FIGURES
+Table 1 gives the worst figure of every row over the five corners, or over the 40 Monte Carlo samples for the rows that name them, from ``signoff run signoff/stim_channel.toml`` on commit fa73ac1.
+Every row but rail_excursion is met on the schematic, and each stays pending because the layout is not drawn; rail_excursion is missed at the gate nets of the H-bridge switches, as the output stage note explains.
+The last four rows are stretch rows.
+
+.. list-table:: Table 1. Rows of the specification on the schematic
+   :header-rows: 1
+   :widths: 22 22 16 8 16 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - State
+   * - fullscale_source
+     - at least 91.2, at most 100.8
+     - 96.4
+     - uA
+     - ff_cold_high
+     - met
+   * - fullscale_sink
+     - at least 91.2, at most 100.8
+     - 97.424
+     - uA
+     - ff_cold_high
+     - met
+   * - dnl
+     - at most 0.5
+     - 0.0121
+     - LSB
+     - ff_cold_high
+     - met
+   * - dnl_mc
+     - at most 0.5
+     - 0.11103
+     - LSB
+     - tt sample 22
+     - met
+   * - inl
+     - at most 0.5
+     - 0.02713
+     - LSB
+     - ff_cold_high
+     - met
+   * - inl_mc
+     - at most 0.5
+     - 0.10064
+     - LSB
+     - tt sample 3
+     - met
+   * - mismatch
+     - at most 2
+     - 0.2095
+     - %
+     - ff_cold_high
+     - met
+   * - mismatch_mc
+     - at most 2
+     - 0.3615
+     - %
+     - tt sample 10
+     - met
+   * - trim_down
+     - at least 8
+     - 9.9984
+     - %
+     - ss_hot_low
+     - met
+   * - trim_up
+     - at least 8
+     - 9.3741
+     - %
+     - ss_hot_low
+     - met
+   * - compliance_code8
+     - at most 5
+     - 0.4021
+     - %
+     - ff_cold_high
+     - met
+   * - supply_fullscale
+     - at most 250
+     - 124.35
+     - uA
+     - ff_cold_high
+     - met
+   * - supply_idle
+     - at most 10
+     - 7.8303
+     - uA
+     - ss_hot_low
+     - met
+   * - area
+     - at most 43000
+     - -
+     - um2
+     - -
+     - no layout
+   * - settling
+     - at most 1
+     - 0.54015
+     - us
+     - ss_hot_low
+     - met
+   * - ripple
+     - at most 1
+     - 0.043633
+     - %
+     - ff_cold_high
+     - met
+   * - rail_excursion
+     - at most 0.3
+     - 0.5717
+     - V
+     - fs
+     - missed
+   * - switch_states
+     - at most 0
+     - 0
+     - -
+     - tt
+     - met
+   * - bridge_overlap
+     - at most 0
+     - 0
+     - -
+     - tt
+     - met
+   * - gap_charge
+     - at most 0.05
+     - 0.00087077
+     - nC
+     - ff_cold_high
+     - met
+   * - short_residual
+     - at most 10
+     - 0.38074
+     - mV
+     - ff_cold_high
+     - met
+   * - compliance_fullscale
+     - at most 5
+     - 0.84007
+     - %
+     - ss_hot_low
+     - met, stretch
+   * - mismatch_fine
+     - at most 0.5
+     - 0.2095
+     - %
+     - ff_cold_high
+     - met, stretch
+   * - mismatch_fine_mc
+     - at most 0.5
+     - 0.3615
+     - %
+     - tt sample 10
+     - met, stretch
+   * - mismatch_code1
+     - at most 2
+     - 0.9074
+     - %
+     - ff_cold_high
+     - met, stretch
+
+The same run found that some of the linearity bench's operating points converged only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled.
+The bench's full-scale currents agree with the fullscale bench's within 0.001 % in the source half and 0.06 % in the sink half at every corner, the sink's largest at ff_cold_high.
 
 2 Conditions
 ------------

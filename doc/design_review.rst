@@ -68,7 +68,7 @@ Table 1 gives the findings in the order of the design review.
      - Risk with no binding row.
      - The stretch row mismatch_code1 measures it with the full-scale trim code. A keep-alive current in MXP and MXN between phases is the planned remedy once the binding rows are met (architecture, section 4.5).
      - The stretch row mismatch_code1, from the figure mismatch_code1_pct of the calibrate bench.
-     - Run on the schematic. Keep-alive currents of about 30 nA hold MXP and the polarity mirror biased between phases, and the parking switches keep both loops in regulation. CODE1_STATE
+     - Run on the schematic. Keep-alive currents of about 30 nA hold MXP and the polarity mirror biased between phases, and the parking switches keep both loops in regulation. The stretch row mismatch_code1 reads 0.42 % to 0.91 % over the corners, worst at ff_cold_high, against its 2 % (the channel runs note, Table 1).
    * - 8
      - In one trial run a simple five-transistor amplifier with an NMOS input could not pull the gate of MCP low enough. The plan names no amplifier topology, so no fault of the plan was shown (design review, section 2).
      - Noted without a fault shown.
@@ -126,13 +126,13 @@ The note Output stage between and within phases (the output stage note) gives th
      - Charge error, missed budget.
      - The parking of finding 8, and an output stage of 1.28 uA with a compensation capacitor of 0.45 pF, so that the cascode gate slews to its full-scale voltage in a few hundred ns.
      - The row settling of the pulse bench; the planted bug no_parking must fail it, and does.
-     - SETTLE_STATE
+     - Met on the schematic at every corner: at most 0.540 us, the anodic phase of code 8 into 25 kOhm at ss_hot_low (output stage note, Table 5). The planted bug no_parking fails it at ff_cold_high. Pending for the layout.
    * - 10
      - Both loops rang at code 1. The MOS Miller capacitors left inversion, the source loop had -18.7 degrees of margin and the sink loop -3.4 degrees at ff_cold_high, and a 2.5 MHz limit cycle of 3.9 uA peak-to-peak ran through the code-1 anodic phase.
      - A 13 % charge error at code 1.
      - MIM compensation (three 10 um cap_cmim plates in each amplifier) with a long MOS in triode in series, at least 45 degrees at every corner and code and parked.
      - The row ripple of the pulse bench at second-order Gear, the loop-gain bench benches/loop_gain.sp, and the planted bug tests/cases/pulse_bugs/mos_miller.patch, which must fail ripple at ff_cold_high.
-     - RIPPLE_STATE
+     - Met on the schematic at every corner: at most 0.0436 % at ff_cold_high. The lowest phase margin is 82.8 degrees, the sink loop parked at ff_cold_high (output stage note, Tables 2 and 3). The planted bug mos_miller fails the row at ff_cold_high. Pending for the layout.
    * - 11
      - The break-before-make nodes HV_MID and HG_MID swung to 4.22 V and -0.78 V at every phase edge, through the 4 um inverters' own gate-drain capacitance.
      - Junction forward bias at every edge.
@@ -150,19 +150,19 @@ The note Output stage between and within phases (the output stage note) gives th
      - Rows set where no loop regulates.
      - The settling and excursion rows take code 8 into 25 kOhm. Full scale into 25 kOhm is run too and printed apart as excursion_out_v.
      - The pulse bench's excursion_out_v.
-     - EXCOUT_STATE
+     - Printed at every corner: 0.92 V to 1.72 V past a rail, at a cascode gate or a switch gate (output stage note, Table 5).
    * - 13
      - Once both loops regulate, each output stage and the parked keep-alive currents added about 4 uA, which put supply_idle near 10 uA.
      - The row supply_idle.
      - The PB and CASD bias branches at 0.32 uA, and keep-alive currents of about 30 nA from three long devices in series. The output stages stay at 1.28 uA for the settling of finding 9.
      - The row supply_idle.
-     - IDLE_STATE
+     - Met on the schematic at every corner: 7.78 uA to 7.83 uA, worst at ss_hot_low, against the 8 uA aimed at and the row's 10 uA. Pending for the layout.
    * - 14
      - The cathodic handover joined the rails through the electrode: PC, SC and HG closed together while the delays raced (about 2.6 mA into 1 kOhm), and EN falling in a phase did it through SS (about 8.6 mA).
      - A rail-to-rail pulse at every cathodic edge.
      - Delay chains for each phase whose decoded taps close HG, HV, SC and PC in order and open them in the reverse order, and SS only once both chains are idle.
      - The rows switch_states and bridge_overlap, the states bench's order_errors and supply_spike_ma, and the planted bug tests/cases/states/sc_early.patch in tests/states.test.
-     - STATES_STATE
+     - Met on the schematic at every corner: no wrong state, no overlap of HV and HG and no handover out of order, gap charge at most 0.00087 nC and residual at most 0.381 mV (output stage note, Table 6). The planted bug sc_early gives 3 order errors and no wrong state. Pending for the layout.
    * - 15
      - Current-starved delays stall when EN falls, because their bias goes with it, and the Off state is never reached.
      - E2 floats.

@@ -168,16 +168,22 @@ Table 3 gives the sink loop in the same way.
 The lowest margin is 82.8 degrees, the sink loop parked at ff_cold_high, against the 45 degrees asked for at every corner and the 60 degrees aimed at for full scale.
 Margins above 90 degrees come from the series resistor's zero, which lies near the unity-gain frequency.
 The gain margin was not measured.
+
+The unity-gain frequency was checked once against a hand calculation at tt, code 15.
+The follower MCP passes the cascode gate's voltage to the mirror output with a gain near 1, so the loop crosses where the amplifier's input transconductance meets the compensation capacitor, f = gm1 / (2 pi Cc).
+Three plates of 10 x 10 um at 1.5 fF/um2 and 40 aF/um of edge give Cc = 0.455 pF.
+Each input device carries half the tail's 0.64 uA, and in moderate inversion (inversion coefficient 0.46 for the NMOS pair of 8/2 with a current factor of about 100 uA/V2, 1.5 for the PMOS pair at about 31 uA/V2, slope factor 1.3) gm1 is 7.1 uS and 5.3 uS.
+That gives 2.5 MHz for the source loop and 1.85 MHz for the sink loop, against the bench's 2.97 MHz and 1.73 MHz, within 20 %.
 The pulse bench's ripple at code 1 (section 5) is the transient check that no loop rings.
 
 3 Operating point
 -----------------
 
-The idle channel's operating point was solved with the hook-up of benches/hookup.spice at every corner, with SHORT low and with SHORT high, EN high, code 15 and trim 16.
+The bench benches/idle_op.sp solves the idle channel's operating point with the hook-up of benches/hookup.spice, with SHORT low and with SHORT high, EN high, code 15 and trim 16, at every corner of every sign-off run.
 The first Newton solve from the all-zero guess meets a singular matrix, which KLU names at node e1.
 In that guess every switch on E1 is off and the electrode capacitor is open at DC, so E1, EM, EC and E2 have no DC path.
 The option noopiter skips that solve and goes straight to gmin stepping. benches/pulse_train.spice, the states bench, the linearity bench and the calibration deck set it.
-Table 4 gives the result.
+Table 4 gives the result of ``signoff sim signoff/stim_channel.toml idle_op --schematic --samples 0`` on the commit that added the bench.
 
 .. list-table:: Table 4. Idle operating point, VDD current with IREF in uA
    :header-rows: 1
@@ -192,7 +198,7 @@ Table 4 gives the result.
      - 7.787
      - none
    * - ss_hot_low
-     - 7.828
+     - 7.829
      - 7.830
      - none
    * - ff_cold_high
@@ -201,11 +207,11 @@ Table 4 gives the result.
      - none
    * - sf
      - 7.791
-     - 7.791
+     - 7.792
      - none
    * - fs
-     - 7.783
-     - 7.783
+     - 7.784
+     - 7.784
      - none
 
 With SHORT low E1 floats between the off switches, so its voltage in the operating point is set by their leakage and varies from corner to corner.
@@ -234,9 +240,55 @@ benches/pulse.py measures each from its raw file.
 Settling is the time from the phase's control edge until the E1 current stays within 1 % of its mean over the phase's last 5 us, on the second pulse.
 Ripple is the span of the E1 current over the last 50 us of each phase, in % of its mean.
 Excursion is the largest step past VDD or VSS of any channel net but E1 and E2, over every net that benches/pulse_probes.spice saves.
-Table 5 gives the figures of ``signoff run signoff/stim_channel.toml``.
+Table 5 gives the figures of ``signoff run signoff/stim_channel.toml`` on commit fa73ac1.
 
-TABLE5
+.. list-table:: Table 5. Pulse bench on the schematic
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - settle_us
+     - ripple_pct
+     - excursion_v
+     - excursion_out_v
+     - Net of the largest excursion
+   * - tt
+     - 0.432
+     - 0.0141
+     - 0.551
+     - 1.662
+     - xdut.xhb.cb2
+   * - ss_hot_low
+     - 0.540
+     - 0.0052
+     - 0.529
+     - 1.649
+     - xdut.xhb.cb2
+   * - ff_cold_high
+     - 0.360
+     - 0.0436
+     - 0.569
+     - 1.120
+     - xdut.xhb.cb2
+   * - sf
+     - 0.438
+     - 0.0128
+     - 0.531
+     - 1.720
+     - xdut.xhb.cb2
+   * - fs
+     - 0.426
+     - 0.0156
+     - 0.572
+     - 0.924
+     - xdut.xhb.cb2
+
+Settling is met with at least 0.46 us to spare against the 1 us of the row, and ripple by a factor of 23 against 1 %, the largest at ff_cold_high in the cathodic phase of code 15 into 1 kOhm.
+The longest settling is the anodic phase of code 8 into 25 kOhm at ss_hot_low.
+The excursion is missed at every corner, at the gate nets of the H-bridge switches (section 7).
+Over the in-compliance cases the cascode gates CASP and CASN stay at least 0.73 V inside the rails, and the delay stages' nets within 3 mV of them.
+Full scale into 25 kOhm, out of compliance at ss_hot_low, drives a cascode gate or a switch gate up to 1.72 V past a rail; it gates nothing.
+All 20 transients ran through at the first step.
 
 6 Switch states
 ---------------
@@ -244,7 +296,62 @@ TABLE5
 benches/states.sp steps through every state of the switch table, both phases together and EN falling in a cathodic phase.
 Table 6 gives its figures from the same run.
 
-TABLE6
+.. list-table:: Table 6. Switch-state bench on the schematic
+   :header-rows: 1
+   :widths: 16 12 12 12 14 12 12 12
+
+   * - Corner
+     - state_errors
+     - overlap_count
+     - order_errors
+     - break_before_make_ns
+     - gap_charge_nc
+     - residual_mv
+     - supply_spike_ma
+   * - tt
+     - 0
+     - 0
+     - 0
+     - 8.89
+     - 0.00081
+     - 0.264
+     - 2.24
+   * - ss_hot_low
+     - 0
+     - 0
+     - 0
+     - 12.41
+     - 0.00072
+     - 0.214
+     - 1.44
+   * - ff_cold_high
+     - 0
+     - 0
+     - 0
+     - 6.43
+     - 0.00087
+     - 0.381
+     - 3.25
+   * - sf
+     - 0
+     - 0
+     - 0
+     - 8.44
+     - 0.00084
+     - 0.266
+     - 2.29
+   * - fs
+     - 0
+     - 0
+     - 0
+     - 8.87
+     - 0.00078
+     - 0.262
+     - 2.18
+
+Every state is right, HV and HG never close together, and the 35 order checks of the sequence find no handover out of order at any corner.
+The gap charge is at most 0.00087 nC against 0.05 nC, and the residual after SHORT at most 0.381 mV against 10 mV.
+supply_spike_ma is the largest VDD current within 1 us after a handover, which includes the charging of the switch gates and of the electrode pins when HV closes; the order checks show no handover that joins the rails.
 
 7 Remaining excursion
 ---------------------
