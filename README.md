@@ -81,6 +81,6 @@ The project uses the tools below. Those marked as part of the machine come with 
 | ngspice 45 | simulation of the benches | part of the machine |
 | IHP SG13G2 kit (ihp-sg13g2 under $PDK_ROOT) | devices, rules and models | part of the machine |
 | Tcl 8.6 with tcltest | tests | Debian package tcl |
-| GNU make, patch, rsync, Python 3 | build, planted test bugs, the lock copy, the centroid check | Debian packages |
+| GNU make, patch, rsync, Python 3 | build, planted test bugs, the lock copy, the centroid check, the bench runner and the pulse and linearity scripts | Debian packages |
 
 The shell's default PDK names another kit, so the Makefile and .ci/run export PDK=ihp-sg13g2.
