@@ -38,7 +38,7 @@ Table 1 gives the findings in the order of the design review.
      - Blocks a fault that the specification names.
      - The fault is held to the Monte Carlo row mismatch_mc. The locked rows trim_down and trim_up require at least 8 % of reach each way at every corner (architecture, section 4.3).
      - The fault trim_unit_missized in ``signoff/stim_channel.toml``, which must fail the row mismatch_mc. The rows trim_down and trim_up of the calibrate bench.
-     - Run on the schematic. The calibrate bench gives a trim reach of 10.0 % down and 9.37 % up at every corner (the channel runs note). The fault trim_unit_missized is not built and stays pending.
+     - Run on the schematic. The calibrate bench gives a trim reach of 10.0 % down and 9.37 % up at every corner (the channel runs note). The fault trim_unit_missized, a trim unit drawn at about a sixteenth of its current, fails mismatch_mc in all 40 samples, 7.23 % to 12.24 %, and trim_sign_inverted fails mismatch at every corner, 11.09 % to 11.56 % with the search reporting no convergence, in ``signoff run signoff/stim_channel.toml`` on commit fa73ac1.
    * - 3
      - The first trim law asked for MXP, MOP and the trim LSB in the ratio 1 to 9.04 to 0.06. As unit devices this needs 595 units in one centroid, or a ratio that is not an integer.
      - Risk to area, matching and CI time.
