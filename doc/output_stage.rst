@@ -179,7 +179,7 @@ The pulse bench's ripple at code 1 (section 5) is the transient check that no lo
 3 Operating point
 -----------------
 
-The bench benches/idle_op.sp solves the idle channel's operating point with the hook-up of benches/hookup.spice, with SHORT low and with SHORT high, EN high, code 15 and trim 16, at every corner of every sign-off run.
+The bench benches/idle_op.sp solves the idle channel's operating point with the hook-up of benches/hookup.spice, with SHORT low and with SHORT high, EN high, code 15 and trim 16, at every corner. No row reads it, so ``signoff run`` leaves it out and ``signoff sim`` runs it.
 The first Newton solve from the all-zero guess meets a singular matrix, which KLU names at node e1.
 In that guess every switch on E1 is off and the electrode capacitor is open at DC, so E1, EM, EC and E2 have no DC path.
 The option noopiter skips that solve and goes straight to gmin stepping. benches/pulse_train.spice, the states bench, the linearity bench and the calibration deck set it.
