@@ -249,9 +249,13 @@ proc calibrate::start {path} {
 # error, a failed measure or an early exit fails the calibration.
 proc calibrate::command {commands} {
     variable pipe
-    puts $pipe $commands
-    puts $pipe "echo CALIBRATE_END"
     set text ""
+
+    # An ngspice that has already exited makes the write fail on a broken
+    # pipe, which is the same early stop as output that ends too soon.
+    if {[catch {puts $pipe $commands; puts $pipe "echo CALIBRATE_END"}]} {
+        error "calibrate: ngspice stopped before the end of its commands; the output was\n$text"
+    }
     while {[gets $pipe line] >= 0} {
         if {$line eq "CALIBRATE_END"} {
             if {[regexp -line {^(Error|ERROR).*|.*simulation\(s\) aborted.*|.*Timestep too small.*} $text problem]} {
