@@ -7,19 +7,18 @@
 # ----------------------------------------------------------------------------
 
 # Every figure is in nanometres. Driver figures are from the left edge and
-# the bottom of the inverter's NMOS diffusion. Magic writes nBuLay over
-# every NWell, and the kit's deck keeps nBuLay 1.0 um from N+ diffusion of
-# another net (NBL.e), so NMOS diffusion stands that far from NWell.
+# the bottom of the inverter's NMOS diffusion, or above the top of a
+# diffusion where they say so. Magic writes nBuLay over every NWell, and the
+# kit's deck keeps nBuLay 1.0 um from N+ diffusion of another net (NBL.e),
+# so NMOS diffusion stands that far from NWell.
 set aalvo::switch_geometry {
     nwell_to_nmos       1000
-    driver_nmos_width   600
-    driver_pmos_width   1200
     driver_length       450
-    driver_pmos_bottom  2220
+    driver_pmos_above   1620
+    driver_input_above  810
+    driver_via_above    210
+    driver_rail_above   740
     driver_input_x      500
-    driver_input_y      1410
-    driver_output_via   3630
-    driver_vdd_rail     4160
     driver_vss_rail     -740
     driver_pitch        1600
     driver_gap          400
@@ -35,6 +34,22 @@ set aalvo::switch_geometry {
 proc aalvo::switch_value {name} {
     variable switch_geometry
     return [dict get $switch_geometry $name]
+}
+
+# Heights of one driver row from its inverters' widths: the PMOS above the
+# NMOS, the input contact between them, the output via and the VDD rail
+# above the PMOS.
+proc aalvo::driver_rows {nmos_width pmos_width} {
+    set pmos_bottom [expr {$nmos_width + [switch_value driver_pmos_above]}]
+    set pmos_top [expr {$pmos_bottom + $pmos_width}]
+    return [dict create \
+        nmos_width  $nmos_width \
+        pmos_width  $pmos_width \
+        pmos_bottom $pmos_bottom \
+        input_y     [expr {$nmos_width + [switch_value driver_input_above]}] \
+        output_via  [expr {$pmos_top + [switch_value driver_via_above]}] \
+        vdd_rail    [expr {$pmos_top + [switch_value driver_rail_above]}] \
+        vss_rail    [switch_value driver_vss_rail]]
 }
 
 # ----------------------------------------------------------------------------
@@ -90,28 +105,29 @@ proc aalvo::switch_row {type x0 y0 finger_width length gates gate_x flipped} {
 
 # One inverter: NMOS below, PMOS above, one poly gate through both, input
 # contact between them. Sources run to the rails; an output that leaves
-# the driver row gets a via. Returns input, output and the via's height.
-proc aalvo::switch_inverter {x0 y0 leaves} {
+# the driver row gets a via. Rows are the heights of driver_rows. Returns
+# input, output and the via's height.
+proc aalvo::switch_inverter {x0 y0 leaves rows} {
     set half [expr {[rule contact] / 2}]
     set length [switch_value driver_length]
-    set nmos_width [switch_value driver_nmos_width]
-    set pmos_bottom [expr {$y0 + [switch_value driver_pmos_bottom]}]
-    set pmos_top [expr {$pmos_bottom + [switch_value driver_pmos_width]}]
+    set nmos_width [dict get $rows nmos_width]
+    set pmos_bottom [expr {$y0 + [dict get $rows pmos_bottom]}]
+    set pmos_top [expr {$pmos_bottom + [dict get $rows pmos_width]}]
     lassign [diffusion_row nmos $x0 $y0 $nmos_width $length 1] gate_left column_x
-    diffusion_row pmos $x0 $pmos_bottom [switch_value driver_pmos_width] $length 1
+    diffusion_row pmos $x0 $pmos_bottom [dict get $rows pmos_width] $length 1
     lassign $column_x source output
     set left [lindex $gate_left 0]
     rect poly $left [expr {$y0 + $nmos_width}] [expr {$left + $length}] $pmos_bottom
 
     # Input contact, sources to the rails
     set input_x [expr {$x0 + [switch_value driver_input_x]}]
-    set input_y [expr {$y0 + [switch_value driver_input_y]}]
+    set input_y [expr {$y0 + [dict get $rows input_y]}]
     poly_contact $input_x $input_y
-    rect m1 [expr {$source - $half}] [expr {$y0 + [switch_value driver_vss_rail]}] [expr {$source + $half}] [expr {$y0 + 20}]
-    rect m1 [expr {$source - $half}] [expr {$pmos_top - 20}] [expr {$source + $half}] [expr {$y0 + [switch_value driver_vdd_rail]}]
+    rect m1 [expr {$source - $half}] [expr {$y0 + [dict get $rows vss_rail]}] [expr {$source + $half}] [expr {$y0 + 20}]
+    rect m1 [expr {$source - $half}] [expr {$pmos_top - 20}] [expr {$source + $half}] [expr {$y0 + [dict get $rows vdd_rail]}]
 
     # Output column, up to its via if it leaves
-    set via_y [expr {$y0 + [switch_value driver_output_via]}]
+    set via_y [expr {$y0 + [dict get $rows output_via]}]
     if {$leaves} {
         rect m1 [expr {$output - $half}] [expr {$y0 + 20}] [expr {$output + $half}] $via_y
         via 1 $output $via_y h v
@@ -133,14 +149,16 @@ proc aalvo::switch_inverter {x0 y0 leaves} {
 proc aalvo::switch_array {name args} {
     set command aalvo::switch_array
     set options [parse_options $command {
-        {type        choice:nmos|pmos|gate -}
-        {width       length                -}
-        {length      length                -}
-        {fingers     count                 1}
-        {weights     list                  -}
-        {pmos_width  length                0}
-        {pmos_length length                0}
-        {ring        count                 0}
+        {type              choice:nmos|pmos|gate -}
+        {width             length                -}
+        {length            length                -}
+        {fingers           count                 1}
+        {weights           list                  -}
+        {pmos_width        length                0}
+        {pmos_length       length                0}
+        {driver_width      length                0.6}
+        {driver_pmos_width length                0}
+        {ring              count                 0}
     } $args]
     dict with options {}
 
@@ -167,6 +185,19 @@ proc aalvo::switch_array {name args} {
         lassign $sizes pmos_wf pmos_length_nm
     }
 
+    # Drivers, one finger each at the least length; a PMOS width of 0
+    # takes twice the NMOS width
+    if {$driver_pmos_width == 0} {
+        set driver_pmos_width [expr {2 * $driver_width}]
+    }
+    set driver_length [microns [switch_value driver_length]]
+    lassign [check_fingers $command nmos $driver_width 1 $driver_length driver_width length "one finger"] driver_nmos_nm
+    if {[catch {check_fingers $command pmos $driver_pmos_width 1 $driver_length driver_pmos_width length "one finger"} sizes]} {
+        error "$sizes; when not given it is twice -driver_width"
+    }
+    lassign $sizes driver_pmos_nm
+    set rows [driver_rows $driver_nmos_nm $driver_pmos_nm]
+
     # Weights
     if {[llength $weights] < 1 || [llength $weights] > 16} {
         error "$command: option -weights is '$weights'; give 1 to 16 switches"
@@ -188,7 +219,7 @@ proc aalvo::switch_array {name args} {
     set first_output [expr {[end_space] + [switch_value driver_length] + [rule contact_to_gate] + [rule contact] / 2}]
     set pitch [switch_value driver_pitch]
     set inverters [expr {$type eq "pmos" ? 1 : 2}]
-    set driver_width [expr {2 * [end_space] + [switch_value driver_length]}]
+    set driver_span [expr {2 * [end_space] + [switch_value driver_length]}]
     set columns {}
     set start [switch_value column_first]
     foreach weight $weights {
@@ -203,7 +234,7 @@ proc aalvo::switch_array {name args} {
             set right [expr {max($right, $pmos_right)}]
         }
         lappend columns [dict create start $start gates $gates inverted $inverted buffered $buffered x0 $x0 right $right]
-        set drivers_right [expr {$start + ($inverters - 1) * $pitch + $driver_width}]
+        set drivers_right [expr {$start + ($inverters - 1) * $pitch + $driver_span}]
         set start [expr {max($right + [switch_value column_gap], $drivers_right + [switch_value driver_gap])}]
     }
     set block_right [expr {[dict get [lindex $columns end] right] + [switch_value block_margin]}]
@@ -317,21 +348,21 @@ proc aalvo::switch_array {name args} {
     }
 
     # Drivers below the switches and rings
-    set well_top [expr {[switch_value driver_vdd_rail] + [rule tap_width] / 2 + [rule nwell_enclose_hv]}]
+    set well_top [expr {[dict get $rows vdd_rail] + [rule tap_width] / 2 + [rule nwell_enclose_hv]}]
     set y0 [expr {$bottom - [switch_value driver_clearance] - $well_top}]
-    set vss_y [expr {$y0 + [switch_value driver_vss_rail]}]
-    set vdd_y [expr {$y0 + [switch_value driver_vdd_rail]}]
+    set vss_y [expr {$y0 + [dict get $rows vss_rail]}]
+    set vdd_y [expr {$y0 + [dict get $rows vdd_rail]}]
     tie_strip nmos 0 $drivers_right $vss_y
     tie_strip pmos 0 $drivers_right $vdd_y
-    well pmos 0 [expr {$y0 + [switch_value driver_pmos_bottom]}] $drivers_right [expr {$vdd_y + [rule tap_width] / 2}]
+    well pmos 0 [expr {$y0 + [dict get $rows pmos_bottom]}] $drivers_right [expr {$vdd_y + [rule tap_width] / 2}]
     set outputs {}
     foreach column $columns index [lsearch -all $columns *] {
-        lassign [switch_inverter [dict get $column start] $y0 [expr {$type ne "nmos"}]] input_x input_y output via_y
+        lassign [switch_inverter [dict get $column start] $y0 [expr {$type ne "nmos"}] $rows] input_x input_y output via_y
         port $name C$index m1 [expr {$input_x - 160}] [expr {$input_y - 150}] [expr {$input_x + 160}] [expr {$input_y + 150}]
         dict set outputs inverted,$index $output
         if {$inverters == 2} {
             set x0 [expr {[dict get $column start] + $pitch}]
-            lassign [switch_inverter $x0 $y0 1] second_x second_y buffered
+            lassign [switch_inverter $x0 $y0 1 $rows] second_x second_y buffered
             rect m1 [expr {$output - 80}] [expr {$second_y - 150}] $second_x [expr {$second_y + 150}]
             dict set outputs buffered,$index $buffered
         }
