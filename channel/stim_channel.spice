@@ -81,8 +81,13 @@ XPB Y   B PAB VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
 XENB   EN ENB VDD VSS inverter
 XAB    ANODIC ANODIC_B VDD VSS inverter
 XCB    CATHODIC CATHODIC_B VDD VSS inverter
-XANA   ANODIC CATHODIC_B EN PHASE_A_B VDD VSS nand3
-XANC   CATHODIC ANODIC_B EN PHASE_C_B VDD VSS nand3
+
+* Each phase decode has the other phase's inverted input at the top of its
+* NMOS stack and its own input in the middle. In the other order the stack
+* node between them is cut off from both ends whenever the other phase is
+* off, and the middle gate's falling edge coupled it to 0.34 V below VSS.
+XANA   CATHODIC_B ANODIC EN PHASE_A_B VDD VSS nand3
+XANC   ANODIC_B CATHODIC EN PHASE_C_B VDD VSS nand3
 
 * Phase starts, each held off while the other phase is busy
 XA0    PHASE_A_B BUSY_C A0 VDD VSS nor2
