@@ -42,3 +42,18 @@ VT4   TRIM4  0    {vdd * (floor(trim / 16) - 2 * floor(trim / 32))}
 VE1   E1     EM   0
 RE    EM     EC   {load}
 CE    EC     E2   {cap}
+
+* ----------------------------------------------------------------------------
+* Solver
+* ----------------------------------------------------------------------------
+
+* The first Newton solve from the all-zero guess turns NaN within a few
+* iterations, as the kit's compiled MOS model limits no step, and with every
+* switch on E1 off the capacitor leaves the electrode open at DC. noopiter
+* goes straight to gmin stepping, which converges.
+.option noopiter
+
+* Transients integrate by second-order Gear. Backward Euler damps the loops'
+* ringing, and at the same tolerances it took about three times the time
+* points of a calibration pulse, nearly all of them at the phase edges.
+.option maxord=2

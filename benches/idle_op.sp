@@ -5,11 +5,6 @@ idle operating point: the enabled channel between pulses, SHORT low and high
 
 .include $ROOT/benches/hookup.spice
 
-* The first Newton solve from the all-zero guess meets a singular matrix at
-* the electrode, where every switch on E1 is off and the capacitor is open
-* at DC. noopiter goes straight to gmin stepping, which converges.
-.option noopiter
-
 VEN   EN       0 {vdd}
 VAN   ANODIC   0 0
 VCAT  CATHODIC 0 0

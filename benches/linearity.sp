@@ -1,88 +1,81 @@
-linearity bench: DC electrode current of every code in both polarities
+linearity bench: electrode current of every code in both polarities
 * ----------------------------------------------------------------------------
-* linearity.sp    static DAC currents into 1 kOhm alone
+* linearity.sp    settled DAC currents into 1 kOhm alone, one transient
 * ----------------------------------------------------------------------------
 
-* Each point writes a line 'anodic_3 = 1.92e-05' to linearity_currents.txt
-* in the run's folder, for benches/linearity.py. The code sources of the
-* hook-up are set by alter and swept, which is faster than a reset for
-* each of the 32 points.
+* The codes count up in one transient, each held for 5 us: anodic codes 0
+* to 15, then cathodic codes 0 to 15. Each code's current is its mean over
+* the last 1 us of its interval, and goes to linearity_currents.txt in the
+* run's folder as 'anodic_3 = 1.92e-05' for benches/linearity.py. A DC
+* solve of each code took gmin stepping at every change of code, about 800
+* Newton iterations a point; the transient steps through the same codes in
+* about a third of the time. At tt the two agree within 1 nA at every code
+* but cathodic code 0, which the transient reads 1.5 nA, 2e-4 LSB, higher,
+* as the small currents still creep after the change of phase.
 .include $ROOT/benches/hookup.spice
 
 * A 1 mOhm bypass across the electrode capacitor, which would block the DC
 * current; the hook-up's resistor of 1 kOhm stays.
 RBY   EC       E2 1m
 
-* Phase and SHORT, set by the loop below
+* Phases: anodic for codes 0 to 15, cathodic from then on, SHORT released
+.param hold_code = 5u
+.param window    = 1u
 VEN   EN       0 {vdd}
 VSH   SHORT    0 0
-VAN   ANODIC   0 0
-VCAT  CATHODIC 0 0
+VAN   ANODIC   0 PWL(0 {vdd} {16 * hold_code} {vdd} {16 * hold_code + edge} 0)
+VCAT  CATHODIC 0 PWL(0 0 {16 * hold_code + edge} 0 {16 * hold_code + 2 * edge} {vdd})
 
-* Nodes of the idle conveyor half can lack a DC path, and without a shunt
-* some operating points then fail. 1 TOhm to ground on every node moves each
-* current by under 0.3 nA at tt, and the DNL and INL by about 1e-6 LSB.
-.option rshunt=1e12
-
-* The direct Newton solve fails at every point of this channel and gmin
-* stepping converges, so noopiter skips the direct solve and nodedamping
-* limits each Newton step, which took a third fewer iterations at
-* ff_cold_high for the same current to nine digits.
-.option noopiter nodedamping
-
-.csparam high = {vdd}
+.csparam high      = {vdd}
+.csparam hold_code = {hold_code}
+.csparam window    = {window}
+.csparam edge      = {edge}
 
 .control
+set num_threads = 1
 set numdgt = 10
 set high   = "$&high"
 shell rm -f linearity_currents.txt
 
-* Phases
-foreach anodic_level $high 0
-  alter VAN dc = $anodic_level
-  if $anodic_level > 0
-    set phase  = anodic
-    set figure = fullscale_source_ua
-    set sign   = 1
-    alter VCAT dc = 0
+* The code bits count in binary, bit k toggling every 2^k intervals
+let bit = 0
+while bit < 4
+  let width = hold_code * 2 ^ bit
+  let delay = width
+  let pulse_width = width - edge
+  let period = 2 * width
+  alter @VC{$&bit}[pulse] = [ 0 $high $&delay $&edge $&edge $&pulse_width $&period ]
+  let bit = bit + 1
+end
+
+let finish = 32 * hold_code
+tran 0.1u $&finish 0 1u
+
+* Interval k holds anodic code k, and interval 16 + k cathodic code k
+let interval = 0
+while interval < 32
+  let stop_at  = (interval + 1) * hold_code
+  let start_at = stop_at - window
+  meas tran charge integ i(VE1) from=$&start_at to=$&stop_at
+  let code = interval % 16
+  if interval < 16
+    let anodic_{$&code} = charge / window
   else
-    set phase  = cathodic
-    set figure = fullscale_sink_ua
-    set sign   = -1
-    alter VCAT dc = $high
+    let cathodic_{$&code} = charge / window
   end
+  let interval = interval + 1
+end
 
-  * Codes 0 to 15, four at a time, in a DC sweep of the two low bits
+foreach phase anodic cathodic
   let code = 0
-  foreach bit3 0 $high
-    foreach bit2 0 $high
-      alter VC3 dc = $bit3
-      alter VC2 dc = $bit2
-
-      * Old plots go first, so that a failed sweep leaves no current to
-      * write and stops the run with an error instead.
-      destroy all
-      dc VC0 0 $high $high VC1 0 $high $high
-      let current = i(VE1)
-      if length(current) ne 4
-        echo "linearity: the sweep gave $&length(current) points, not 4"
-        quit 1
-      end
-      let point = 0
-      while point < 4
-        let {$phase}_{$&code} = current[point]
-        print {$phase}_{$&code} >> linearity_currents.txt
-
-        * Full scale
-        if code = 15
-          let fullscale = $sign * current[point] * 1e6
-          echo "$figure = $&fullscale"
-        end
-        let code = code + 1
-        let point = point + 1
-      end
-    end
+  while code < 16
+    print {$phase}_{$&code} >> linearity_currents.txt
+    let code = code + 1
   end
 end
+let source = anodic_15 * 1e6
+let sink   = -cathodic_15 * 1e6
+echo "fullscale_source_ua = $&source"
+echo "fullscale_sink_ua = $&sink"
 .endc
 .end

@@ -7,10 +7,6 @@
 * high, so the electrode starts discharged. A hold longer than the run
 * keeps SHORT released after the anodic phase, for a pulse without its
 * shorting interval.
-* The first Newton solve from the all-zero guess meets a singular matrix at
-* the electrode, where every switch on E1 is off and the capacitor is open
-* at DC. noopiter goes straight to gmin stepping, which converges.
-.option noopiter
 
 VEN   EN       0 {vdd}
 VCAT  CATHODIC 0 PULSE(0 {vdd} {start} {edge} {edge} {phase} {period})

@@ -5,10 +5,6 @@ states bench: switch states, handover order and shorting of the channel
 
 .include $ROOT/benches/hookup.spice
 
-* The first Newton solve from the all-zero guess meets a singular matrix at
-* the electrode, where every switch on E1 is off and the capacitor is open
-* at DC. noopiter goes straight to gmin stepping, which converges.
-.option noopiter
 .csparam edge = {edge}
 
 * ----------------------------------------------------------------------------

@@ -208,10 +208,6 @@ proc calibrate::reach {measure charges} {
 # ngspice
 # ----------------------------------------------------------------------------
 
-# The channel starts from its operating point. A first Newton solve from the
-# all-zero guess meets a singular matrix at the electrode, where every switch
-# on E1 is off and the capacitor is open at DC, so noopiter goes straight to
-# gmin stepping, which converges at every corner.
 proc calibrate::deck {path header netlist} {
     set includes {}
     foreach name {hookup.spice pulse_train.spice} {
@@ -225,7 +221,6 @@ proc calibrate::deck {path header netlist} {
     puts $file "calibrate: one biphasic full-scale pulse"
     puts $file ".include \"$header\""
     puts $file ".include \"$netlist\""
-    puts $file ".option noopiter"
     foreach include $includes {
         puts $file ".include \"$include\""
     }

@@ -2,23 +2,23 @@ DAC linearity of the stimulator channel
 =======================================
 
 This note gives the static DNL and INL of the channel's amplitude DAC, measured at the electrode in both polarities.
-Section 8 records a bench that stepped the codes through one transient, which was tried and dropped.
-Sections 2 to 6 give the figures of the channel schematic channel/stim_channel.spice as of commit 7eebb71, which included the bias capacitor XCASC.
+Sections 2 to 6 give the figures of the channel schematic channel/stim_channel.spice as of commit 7eebb71, which included the bias capacitor XCASC, measured with the operating-point bench of that time.
 Section 7 gives those of the schematic with the keep-alive bias and without XCASC.
+Section 8 records why the bench moved from operating points to one transient that steps the codes, and compares the two.
 
 1 Method
 --------
 
-The deck benches/linearity.sp loads E1 and E2 with 1 kOhm alone, because the electrode capacitor would block the DC current.
+The deck benches/linearity.sp loads E1 and E2 with 1 kOhm alone: a 1 mOhm bypass shorts the electrode capacitor, which would block the DC current.
 EN is high, SHORT is low and TRIM is at code 16.
-One ngspice process solves the DC operating point of every code from 0 to 15, first with ANODIC high and CATHODIC low, then the reverse.
-The loop changes the code and phase inputs with ``alter`` between operating points, so a Monte Carlo sample keeps its mismatch for all 32 points.
-Each current, positive out of E1, goes to linearity_currents.txt in the run's folder, and the deck prints the code 15 currents as fullscale_source_ua and fullscale_sink_ua.
+One transient steps the code inputs through 0 to 15 with ANODIC high, then through 0 to 15 again with CATHODIC high, each code held for 5 us.
+The code inputs count in binary, bit k toggling every 2^k intervals, with the hook-up's 1 ns edges; the phase changes at the end of anodic code 15.
+Each code's current is the mean of the E1 current over the last 1 us of its interval, which is 4 us after its edge, and goes to linearity_currents.txt in the run's folder.
+The deck prints the code 15 currents as fullscale_source_ua and fullscale_sink_ua.
+A Monte Carlo sample keeps its mismatch for all 32 codes, as they lie in one transient.
 
-Without help, the operating points of cathodic codes 2 and 11 fail at tt, because the idle half of the conveyor leaves nodes with no DC path.
-The deck therefore sets ``rshunt=1e12``, which puts 1 TOhm from every node to ground.
-At tt this moves each current by less than 0.3 nA, and the DNL and INL by about 1e-6 LSB, against a run without the shunt on the codes where both converge.
-The deck deletes every earlier result before each operating point, so a failed point writes no current and leaves an error in the log, which voids the run.
+The deck runs through benches/transient.py, which runs a transient that stops with "Timestep too small" again at 0.7, 0.45 and 0.3 times its time steps, and fails the run if none of them gets through.
+The sign-off command then runs the post script on the file the run wrote.
 
 The post script benches/linearity.py reads the file and turns the cathodic currents round, so that both polarities rise with the code.
 For each polarity it takes the end-point LSB and computes DNL and INL as below, with I(k) the current of code k.
@@ -288,32 +288,59 @@ At every corner the two benches' full-scale currents agree within 0.06 % in both
 8 Stepped codes in one transient
 --------------------------------
 
-Once both conveyor loops stayed in regulation between phases, no operating point of the channel converged by a direct Newton solve, and each needed gmin stepping, about 1.9 s of one core at tt.
-The deck now solves the four codes of each pair of high bits in one DC sweep of the two low bits, with ``noopiter`` and ``nodedamping``, which took a third fewer iterations than the plain operating points for the same currents.
+Once both conveyor loops stayed in regulation between phases, no operating point of the channel converged by a direct Newton solve.
+The first Newton step from the all-zero guess turns the solution NaN, because the kit's compiled MOS model limits no step; from a neighbouring code's solution, a change of code flips the bit switches' inverters, and Newton failed there too at most codes.
+Each point then took gmin stepping, about 800 Newton iterations or 1.9 s of one core at tt, and the first point of each sweep source stepping.
+The bench of that time solved the four codes of each pair of high bits in one DC sweep of the two low bits, with ``noopiter`` and ``nodedamping``, and took 78 s of one core at tt.
+Holding every node near a converged solution with ``.nodeset`` brought a direct solve down to 15 to 31 iterations, but only for the same code or one bit away, so it gave no general start.
 
-A bench that stepped the codes through one transient was tried in its place.
-ANODIC was high for 16 dwells of 8 us while the code inputs counted from 0 to 15, the channel idled for 16 dwells, and CATHODIC was high for the next 16 while the codes counted again, and each current was the mean of the last microsecond of its dwell.
-Table 6 compares it with the operating points at ff_cold_high on the present schematic.
+A first transient that stepped the codes, with ANODIC high for 16 dwells of 8 us, 16 idle dwells and CATHODIC high for 16 more, agreed with the operating points within 1 nA at codes 1 to 15 at ff_cold_high.
+It stopped with "Timestep too small" at every retried step in 34 of 40 Monte Carlo samples of a sign-off run, with a charge tolerance of 1 pC and backward Euler, and was dropped then.
 
-.. list-table:: Table 6. Stepped transient against operating points, ff_cold_high
+The present bench (section 1) integrates by second-order Gear, which every channel bench now does through benches/hookup.spice, keeps the default charge tolerance and runs through benches/transient.py, which reruns a stopped transient at a smaller step.
+Table 6 compares it with the operating-point bench at the five corners.
+The operating-point figures are those of the sign-off run on commit fa73ac1; the transient figures came from the command below, run on the same schematic with the present bench.
+
+.. code-block:: sh
+
+   export PDK=ihp-sg13g2
+   signoff sim signoff/stim_channel.toml linearity --schematic --samples 0
+
+.. list-table:: Table 6. Stepped transient against operating points, same schematic
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 20 20 20 20 20
 
-   * - Figure
-     - Stepped transient
-     - Operating points
-   * - DNL
-     - 0.01183 LSB
-     - 0.0121 LSB
-   * - INL
-     - 0.02695 LSB
-     - 0.02713 LSB
-   * - Code 0, anodic and cathodic
-     - 1.37 nA and -1.77 nA off
-     -
-   * - Codes 1 to 15, both polarities
-     - within 1 nA
-     -
+   * - Corner
+     - DNL, transient (LSB)
+     - DNL, operating points (LSB)
+     - INL, transient (LSB)
+     - INL, operating points (LSB)
+   * - tt
+     - 0.00708
+     - 0.00729
+     - 0.01544
+     - 0.01556
+   * - ss_hot_low
+     - 0.00449
+     - 0.00518
+     - 0.01056
+     - 0.01096
+   * - ff_cold_high
+     - 0.01213
+     - 0.0121
+     - 0.02714
+     - 0.02713
+   * - sf
+     - 0.00694
+     - 0.00718
+     - 0.01514
+     - 0.01527
+   * - fs
+     - 0.00721
+     - 0.00743
+     - 0.0158
+     - 0.01591
 
-The figures agree, but with a charge tolerance of 1 pC, which made it faster than the operating points, the transient stopped with "Timestep too small" at every retried step in 34 of 40 Monte Carlo samples of a sign-off run.
-The operating points, which converge at every point, therefore stay the bench.
+The two benches differ by at most 0.0007 LSB, about 4.5 nA, against limits of 0.5 LSB.
+Code by code at tt, the transient's currents lie within 1 nA of the operating points', except cathodic code 0, which it reads 1.5 nA, 2e-4 LSB, higher: the small currents still creep 4 us after the change of phase.
+The five corners took 49 s of wall time in that command, against 78 s of one core for the operating-point bench at tt alone.

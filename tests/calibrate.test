@@ -788,7 +788,6 @@ test calibrate-9.0 {the deck includes the shared hook-up by absolute paths} -bod
     "calibrate: one biphasic full-scale pulse" \
     {.include "/models/header.spice"} \
     {.include "/cells/netlist.spice"} \
-    ".option noopiter" \
     ".include \"[file join $root benches hookup.spice]\"" \
     ".include \"[file join $root benches pulse_train.spice]\"" \
     ".param hold = 100u" \
