@@ -6,7 +6,6 @@ package require tcltest
 namespace import tcltest::*
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
-set bench   [file join $root benches states.sp]
 set channel [file join $root channel stim_channel.spice]
 set cells   [file join $root cells]
 set cases   [file join $root tests cases states]
@@ -72,63 +71,23 @@ proc write_text {path text} {
     close $handle
 }
 
-# Time with an ngspice suffix, in seconds
-proc seconds {text} {
-    array set suffix {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
-    if {![regexp -nocase {^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?$} $text -> number unit]} {
-        return -code error "time step '$text' is not a number"
-    }
-    return [expr {$number * $suffix([string tolower $unit])}]
-}
-
-# Deck text with the step and maximum step of every tran line scaled
-proc scaled {text factor} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(.*)$} $line \
-                -> command step middle largest rest]} {
-            set step    [format %.6g [expr {[seconds $step] * $factor}]]
-            set largest [format %.6g [expr {[seconds $largest] * $factor}]]
-            set line "$command$step$middle$largest$rest"
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
-}
-
-# Log of one ngspice run
-# The kit's compiled PSP model now and then stops a transient with
-# "Timestep too small" a few ns into a switch edge, and the same deck runs
-# through at another step, so such a run is tried once more at half the
-# step. Every other problem fails the run.
-proc run_deck {deck} {
-    global env
+# Log of one bench run through benches/transient.py, which runs a transient
+# that stops with "Timestep too small" again at smaller steps. Any other
+# problem, or no step that gets through, fails the run.
+proc run_bench {folder header netlist} {
+    global env root
     set env(SPICE_USERINIT_DIR) [kit_folder]
-    set text [read_text $deck]
-    set log [file rootname $deck].log
-    foreach factor {1 0.5} {
-        write_text $deck [scaled $text $factor]
-        file delete $log
-        set status [catch {exec -ignorestderr ngspice -b -o $log $deck} output]
-        if {![file isfile $log]} {
-            return -code error "ngspice wrote no log for $deck: $output"
-        }
-        set result [read_text $log]
-        if {[regexp -nocase {timestep too small} $result] && $factor == 1} {
-            puts [outputChannel] "[file tail $deck]: timestep too small, run again at half the step"
-            continue
-        }
-        foreach line [split $result \n] {
-            if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)} $line]
-                || [regexp -nocase {error on|not available|simulation\(s\) aborted|timestep too small|interrupted due to error|no such command|undefined parameter|unable to open|too (few|many) parameters|could not find a valid modelname|run stopped} $line]} {
-                return -code error "ngspice reported a problem in $log: $line"
-            }
-        }
-        if {$status} {
-            return -code error "ngspice failed on $deck: $output"
-        }
-        return $result
+    set env(SIGNOFF_HEADER)     $header
+    set env(SIGNOFF_NETLIST)    $netlist
+    set env(SIGNOFF_DIR)        $folder
+    set here [pwd]
+    cd $root
+    set status [catch {exec -ignorestderr python3 benches/transient.py benches/states.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        return -code error "the states bench failed in $folder: [lindex [split $output \n] end]"
     }
+    return $output
 }
 
 # Figure printed as name = number
@@ -160,31 +119,28 @@ proc prepare_case {name patch} {
     return [file join $folder channel stim_channel.spice]
 }
 
-# Bench deck on a channel netlist at tt, built as benches/transient.py
-# builds it from the header that signoff sim writes
-proc write_bench {netlist path} {
-    global bench root env
+# Header of a tt run, as signoff sim writes it
+proc write_header {path} {
+    global env
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set lines [split [read_text $bench] \n]
-    set deck [list [lindex $lines 0] \
+    write_text $path [join [list \
         ".lib $models/cornerMOShv.lib mos_tt" \
         ".lib $models/cornerMOSlv.lib mos_tt" \
         ".lib $models/cornerCAP.lib cap_typ" \
         ".lib $models/cornerRES.lib res_typ" \
         ".option method=gear maxord=1" \
         ".temp 27" \
-        ".param vdd=3.3" \
-        ".include \"$netlist\""]
-    lappend deck [string map [list \$ROOT $root] [join [lrange $lines 1 end] \n]]
-    write_text $path [join $deck \n]
+        ".param vdd=3.3" ""] \n]
 }
 
 # Figures of one case, kept in the array figures as case.name
 proc run_case {name netlist} {
     global work figures figure_names
-    set deck [file join $work $name states.sp]
-    write_bench $netlist $deck
-    set text [run_deck $deck]
+    set folder [file join $work $name]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    write_header $header
+    set text [run_bench $folder $header $netlist]
     foreach figure_name $figure_names {
         set figures($name.$figure_name) [figure $text $figure_name]
     }
@@ -240,9 +196,9 @@ test states-1.1 {patch is on the path} -body {
     expr {[auto_execok patch] ne ""}
 } -result 1
 
-test states-1.2 {a stopped transient is run again at half the step} -body {
-    scaled "tran 0.1u 384u 0 0.1u\nlet reached = 0" 0.5
-} -result "tran 5e-08 384u 0 5e-08\nlet reached = 0"
+test states-1.2 {python3 is on the path, for the bench runner} -body {
+    expr {[auto_execok python3] ne ""}
+} -result 1
 
 # ----------------------------------------------------------------------------
 # Channel as drawn
