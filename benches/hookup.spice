@@ -22,9 +22,8 @@ XDUT VDD VSS IREF EN CODE0 CODE1 CODE2 CODE3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 * Supply and reference
 * IREF draws its current from VDD, so the current of VDD holds IREF too.
 * CIREF stands for the reference line's wiring and source. With the ideal
-* current source alone, transients stopped at edges with the solution NaN
-* from node IREF on: in 16 of 24 runs of a code edge at ff_cold_high against
-* none with 0.1 pF or 1 pF there.
+* current source alone, 16 of 24 transients of a code edge at ff_cold_high
+* stopped with the solution NaN, and none with 0.1 pF or 1 pF there.
 VDD   VDD    0    {vdd}
 VSS   VSS    0    0
 IREF  VDD    IREF 2.56u

@@ -9,7 +9,7 @@ namespace eval calibrate {
     variable probes       5
     variable pipe         ""
     variable deck         ""
-    variable steps        {1u 0.2u 0.05u 0.01u}
+    variable steps        {1u 0.7u 0.45u 0.3u}
 
     # Five searched codes, the two range ends for the reach and code 1 make
     # eight transients at most. Retries are not counted.
@@ -274,8 +274,9 @@ proc calibrate::stop {} {
 
 # One pulse at a DAC code and a trim code; returns {anodic cathodic} in C.
 # A transient that stops with too small a time step is run again in a fresh
-# ngspice with a smaller maximum step, because the channel's transients fail
-# at random phase edges at a 1 us step; any other error ends the search.
+# ngspice at another maximum step. The stops fall at random phase edges and
+# move with the step; a step five times smaller stopped as often, so each
+# retry changes the step only a little. Any other error ends the search.
 proc calibrate::simulate {dac trim} {
     variable steps
     variable deck

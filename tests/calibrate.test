@@ -890,7 +890,7 @@ test calibrate-10.1 {a pulse returns the charges ngspice printed} -setup {
     calibrate::stop
 } -result {1 1 1}
 
-test calibrate-10.2 {too small a step is run again at 0.2u in a fresh ngspice} -setup {
+test calibrate-10.2 {too small a step is run again at 0.7u in a fresh ngspice} -setup {
     fake_start timestep
 } -body {
     lassign [calibrate::simulate 15 20] anodic
@@ -899,15 +899,15 @@ test calibrate-10.2 {too small a step is run again at 0.2u in a fresh ngspice} -
 } -cleanup {
     calibrate::stop
 } -output "calibrate: trim code 20, DAC code 15 stopped at a 1u step; run again at a smaller step\n" \
-  -result {1 {1u 0.2u} 2 1}
+  -result {1 {1u 0.7u} 2 1}
 
-test calibrate-10.3 {too small a step at 0.01u fails} -setup {
+test calibrate-10.3 {too small a step at 0.3u fails} -setup {
     fake_start stuck
 } -body {
     list [catch {calibrate::simulate 15 20} message] [string match "*Timestep too small*" $message] [fake_steps]
 } -cleanup {
     calibrate::stop
-} -match glob -output "*stopped at a 1u step*0.2u step*0.05u step*" -result {1 1 {1u 0.2u 0.05u 0.01u}}
+} -match glob -output "*stopped at a 1u step*0.7u step*0.45u step*" -result {1 1 {1u 0.7u 0.45u 0.3u}}
 
 test calibrate-10.4 {a garbled figure fails the pulse} -setup {
     fake_start garbled
