@@ -56,8 +56,3 @@ CE    EC     E2   {cap}
 * switch on E1 off the capacitor leaves the electrode open at DC. noopiter
 * goes straight to gmin stepping, which converges.
 .option noopiter
-
-* Transients integrate by second-order Gear. Backward Euler damps the loops'
-* ringing, and at the same tolerances it took about three times the time
-* points of a calibration pulse, nearly all of them at the phase edges.
-.option maxord=2

@@ -9,7 +9,7 @@ namespace eval calibrate {
     variable probes       5
     variable pipe         ""
     variable deck         ""
-    variable steps        {1u 0.7u 0.45u 0.3u}
+    variable attempts     {{2 1u} {2 0.7u} {1 1u} {1 0.7u}}
 
     # Five searched codes, the two range ends for the reach and code 1 make
     # eight transients at most. Retries are not counted.
@@ -273,26 +273,29 @@ proc calibrate::stop {} {
 }
 
 # One pulse at a DAC code and a trim code; returns {anodic cathodic} in C.
-# A transient that stops with too small a time step is run again in a fresh
-# ngspice at another maximum step. The stops fall at random phase edges and
-# move with the step; a step five times smaller stopped as often, so each
-# retry changes the step only a little. Any other error ends the search.
+# Each attempt is an integration order and a maximum step. Second-order Gear
+# takes about a third of backward Euler's time points at the phase edges,
+# but stops more often with "Timestep too small". A stop falls at a random
+# edge and moves with the step, so a stopped pulse is run again in a fresh
+# ngspice at a nearby step, then by backward Euler. Any other error ends
+# the search.
 proc calibrate::simulate {dac trim} {
-    variable steps
+    variable attempts
     variable deck
     variable transients
     variable limit
     if {[incr transients] > $limit} {
         error "calibrate: more than $limit transients asked for"
     }
-    foreach step $steps {
-        if {![catch {pulse $dac $trim $step} charges]} {
+    foreach attempt $attempts {
+        lassign $attempt order step
+        if {![catch {pulse $dac $trim $order $step} charges]} {
             return $charges
         }
-        if {![string match "*Timestep too small*" $charges] || $step eq [lindex $steps end]} {
+        if {![string match "*Timestep too small*" $charges] || $attempt eq [lindex $attempts end]} {
             error $charges
         }
-        puts "calibrate: trim code $trim, DAC code $dac stopped at a $step step; run again at a smaller step"
+        puts "calibrate: trim code $trim, DAC code $dac stopped at order $order and a $step step; run again"
         stop
         start $deck
     }
@@ -300,11 +303,12 @@ proc calibrate::simulate {dac trim} {
 
 # Reset reads the circuit again at the new parameters and keeps the Monte
 # Carlo sample drawn at load.
-proc calibrate::pulse {dac trim step} {
+proc calibrate::pulse {dac trim order step} {
     set lines [list \
         "alterparam code = $dac" \
         "alterparam trim = $trim" \
         "reset" \
+        "option maxord=$order" \
         "tran 0.1u 225u 0 $step" \
         "meas tran cathodic integ i(VE1) from=10u to=115u" \
         "meas tran anodic integ i(VE1) from=115u to=225u" \

@@ -222,14 +222,21 @@ Every bench therefore starts with SHORT high, which holds E1 at E2 and the capac
 
 Some channel transients stop with "Timestep too small".
 With ``set ngdebug`` ngspice reports every node as NaN from the first Newton iteration of the failing step, while the last accepted solution is finite and within the rails.
-In the runs examined the step fell a few ns into the edge of a delay stage or a logic gate, or at the closing of HV or HG.
-The failure moved, and did not go away, under each of these changes: the KLU solver, gmin of 1e-10 and 1e-9, rshunt of 1e12, 1e11 and 1e10, abstol of 1e-10 with vntol of 1e-5, pivrel and pivtol, an ideal capacitor in place of the MIM, ideal capacitors in the delay stages, 2 fF on the internal nodes of the gate stacks, 1 GOhm or 1 pF from E1 and E2 to ground, four times stronger drivers in the H-bridge cells, 10 ns control edges, and smaller maximum steps.
-No single device was found to turn NaN first, so the cause is not known device by device.
+The node that its message names, IREF, is only the first node of the flattened netlist, which the convergence test meets first, and ``where`` finds no unconverged node.
+The step falls a few ns into a logic or switch edge, and a smaller maximum step does not cure it. Of 8 calibration pulses at trim code 16 that stopped at a 1 us step in one sign-off run, 5 stopped again at 0.2 us and 4 of those at 0.05 us.
+The failure moved, and did not go away, under each of these changes: the KLU solver, gmin of 1e-10 and 1e-9, rshunt of 1e12, 1e11 and 1e10, abstol of 1e-10 with vntol of 1e-5, pivrel and pivtol, an ideal capacitor in place of the MIM, ideal capacitors in the delay stages, 2 fF on the internal nodes of the gate stacks, 1 GOhm or 1 pF from E1 and E2 to ground, 10 ns control edges, and smaller maximum steps.
+Taking blocks out of a copy of the channel (the control, the H-bridge, the sink half, the amplifier, the trim switches) lowered the rate of stops but removed none of them, so the cause is not known device by device.
 
-Two measures keep the benches running.
-The pulse bench integrates with second-order Gear at trtol=1, at which all 20 of its transients over the corners ran through, where the default trtol of 7 stopped three of them at every maximum step down to 12.5 ns.
-The other transient benches run through benches/transient.py, which runs a deck again at half and a quarter of its steps when a transient stops.
-Backward Euler at the benches' steps stopped none of the fullscale, compliance and supply runs at any corner.
+A capacitance on the reference input helps at code edges.
+A deck that steps code 0 to code 1 with a 100 ns edge at ff_cold_high, run at 24 maximum steps from 0.4 us to 1 us, stopped in 16 of the 24 runs with the ideal current source alone, and in none with 0.1 pF or 1 pF from IREF to VSS, where the reference line's wiring and source put some anyway.
+In the sign-off run, the linearity bench's 45 runs needed 17 retries without it and 2 with it.
+benches/hookup.spice therefore carries 1 pF on IREF for every bench; the phase edges of the calibration pulses still stop about as often as before.
+
+The benches keep running by their integration order and by retrying.
+The pulse bench integrates with second-order Gear at trtol=1, so that ringing is not damped away.
+The other transient benches integrate by backward Euler, as the sign-off header sets it, and run through benches/transient.py, which runs a deck again at 0.7, 0.45 and 0.3 times its steps when a transient stops.
+With second-order Gear in place of backward Euler, one sign-off run lost the compliance figure at two corners and the switch-state figures at sf, every retried step stopping, against no stop at all in those benches by backward Euler.
+The calibration routine runs its pulses by second-order Gear, which took about a third of the time points of backward Euler, and reruns a stopped pulse in a fresh ngspice at 0.7 us, then by backward Euler at 1 us and 0.7 us.
 A charge tolerance (chgtol) of 1 pC cut one calibration transient's time by four, with the phase charges unchanged to 0.002 %, but with it the fullscale, compliance and supply transients stopped at ff_cold_high at every retried step, so the benches keep the default.
 
 5 Pulse bench

@@ -857,6 +857,15 @@ proc fake_steps {} {
     }
 }
 
+proc fake_orders {} {
+    lmap line [fake_lines] {
+        if {![string match "option maxord=*" $line]} {
+            continue
+        }
+        string range $line 14 end
+    }
+}
+
 test calibrate-10.0 {a pulse sets the codes by alterparam and reset} -setup {
     fake_start normal
 } -body {
@@ -871,6 +880,7 @@ test calibrate-10.0 {a pulse sets the codes by alterparam and reset} -setup {
     "alterparam code = 15" \
     "alterparam trim = 20" \
     "reset" \
+    "option maxord=2" \
     "tran 0.1u 225u 0 1u" \
     "meas tran cathodic integ i(VE1) from=10u to=115u" \
     "meas tran anodic integ i(VE1) from=115u to=225u" \
@@ -894,20 +904,22 @@ test calibrate-10.2 {too small a step is run again at 0.7u in a fresh ngspice} -
     fake_start timestep
 } -body {
     lassign [calibrate::simulate 15 20] anodic
-    list [expr {$anodic == 9.84e-9}] [fake_steps] \
+    list [expr {$anodic == 9.84e-9}] [fake_steps] [fake_orders] \
         [llength [lsearch -all [fake_lines] "start *"]] $calibrate::transients
 } -cleanup {
     calibrate::stop
-} -output "calibrate: trim code 20, DAC code 15 stopped at a 1u step; run again at a smaller step\n" \
-  -result {1 {1u 0.7u} 2 1}
+} -output "calibrate: trim code 20, DAC code 15 stopped at order 2 and a 1u step; run again\n" \
+  -result {1 {1u 0.7u} {2 2} 2 1}
 
-test calibrate-10.3 {too small a step at 0.3u fails} -setup {
+test calibrate-10.3 {a stop at every attempt fails, backward Euler last} -setup {
     fake_start stuck
 } -body {
-    list [catch {calibrate::simulate 15 20} message] [string match "*Timestep too small*" $message] [fake_steps]
+    list [catch {calibrate::simulate 15 20} message] [string match "*Timestep too small*" $message] \
+        [fake_steps] [fake_orders]
 } -cleanup {
     calibrate::stop
-} -match glob -output "*stopped at a 1u step*0.7u step*0.45u step*" -result {1 1 {1u 0.7u 0.45u 0.3u}}
+} -match glob -output "*order 2 and a 1u step*order 2 and a 0.7u step*order 1 and a 1u step*" \
+  -result {1 1 {1u 0.7u 1u 0.7u} {2 2 1 1}}
 
 test calibrate-10.4 {a garbled figure fails the pulse} -setup {
     fake_start garbled
