@@ -9,9 +9,8 @@ linearity bench: electrode current of every code in both polarities
 * run's folder as 'anodic_3 = 1.92e-05' for benches/linearity.py. A DC
 * solve of each code took gmin stepping at every change of code, about 800
 * Newton iterations a point; the transient steps through the same codes in
-* about a third of the time. At tt the two agree within 1 nA at every code
-* but cathodic code 0, which the transient reads 1.5 nA, 2e-4 LSB, higher,
-* as the small currents still creep after the change of phase.
+* about a third of the time, and its figures lie within 0.0007 LSB of the
+* DC solves'.
 .include $ROOT/benches/hookup.spice
 
 * A 1 mOhm bypass across the electrode capacitor, which would block the DC

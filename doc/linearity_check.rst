@@ -297,16 +297,18 @@ Holding every node near a converged solution with ``.nodeset`` brought a direct 
 A first transient that stepped the codes, with ANODIC high for 16 dwells of 8 us, 16 idle dwells and CATHODIC high for 16 more, agreed with the operating points within 1 nA at codes 1 to 15 at ff_cold_high.
 It stopped with "Timestep too small" at every retried step in 34 of 40 Monte Carlo samples of a sign-off run, with a charge tolerance of 1 pC and backward Euler, and was dropped then.
 
-The present bench (section 1) integrates by second-order Gear, which every channel bench now does through benches/hookup.spice, keeps the default charge tolerance and runs through benches/transient.py, which reruns a stopped transient at a smaller step.
+The present bench (section 1) integrates by backward Euler with the default charge tolerance, and runs through benches/transient.py, which reruns a stopped transient at a smaller step.
+By second-order Gear it took about two thirds of the time, but 2 of 9 runs stopped once, against none of the same 9 by backward Euler.
 Table 6 compares it with the operating-point bench at the five corners.
-The operating-point figures are those of the sign-off run on commit fa73ac1; the transient figures came from the command below, run on the same schematic with the present bench.
+The operating-point figures are those of the sign-off run on commit fa73ac1.
+The transient figures came from the command below on commit 2fc1812, whose schematic differs from fa73ac1's only in the H-bridge drivers and in the order of the phase decodes' inputs, which carry no current at DC.
 
 .. code-block:: sh
 
    export PDK=ihp-sg13g2
    signoff sim signoff/stim_channel.toml linearity --schematic --samples 0
 
-.. list-table:: Table 6. Stepped transient against operating points, same schematic
+.. list-table:: Table 6. Stepped transient against operating points
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -316,31 +318,31 @@ The operating-point figures are those of the sign-off run on commit fa73ac1; the
      - INL, transient (LSB)
      - INL, operating points (LSB)
    * - tt
-     - 0.00708
+     - 0.00688
      - 0.00729
-     - 0.01544
+     - 0.01529
      - 0.01556
    * - ss_hot_low
-     - 0.00449
+     - 0.00444
      - 0.00518
-     - 0.01056
+     - 0.01048
      - 0.01096
    * - ff_cold_high
-     - 0.01213
+     - 0.01195
      - 0.0121
-     - 0.02714
+     - 0.02703
      - 0.02713
    * - sf
-     - 0.00694
+     - 0.00675
      - 0.00718
-     - 0.01514
+     - 0.01500
      - 0.01527
    * - fs
-     - 0.00721
+     - 0.00704
      - 0.00743
-     - 0.0158
+     - 0.01566
      - 0.01591
 
 The two benches differ by at most 0.0007 LSB, about 4.5 nA, against limits of 0.5 LSB.
-Code by code at tt, the transient's currents lie within 1 nA of the operating points', except cathodic code 0, which it reads 1.5 nA, 2e-4 LSB, higher: the small currents still creep 4 us after the change of phase.
-The five corners took 49 s of wall time in that command, against 78 s of one core for the operating-point bench at tt alone.
+Code by code at tt, a run by second-order Gear read every current within 1 nA of the operating points', except cathodic code 0, which it read 1.5 nA, 2e-4 LSB, higher: the small currents still creep 4 us after the change of phase.
+The five corners took 41 s of wall time in that command, with the five runs in parallel, against 78 s of one core for the operating-point bench at tt alone.
