@@ -60,7 +60,7 @@ if {[catch {
     # ------------------------------------------------------------------------
 
     aalvo::switch_array hbridge_gate -type gate -width 32 -length 0.45 -fingers 8 \
-        -pmos_width 80 -pmos_length 0.4 -weights {1 1 1} -driver_width 2.4 -ring 2
+        -pmos_width 80 -pmos_length 0.4 -weights {1 1 1} -driver_width 4.8 -ring 2
     aalvo::switch_array hbridge_pmos -type pmos -width 50 -length 0.4  -fingers 5 \
         -weights {1} -ring 2
     aalvo::switch_array hbridge_nmos -type nmos -width 16 -length 0.45 -fingers 4 \
