@@ -83,9 +83,10 @@ XAB    ANODIC ANODIC_B VDD VSS inverter
 XCB    CATHODIC CATHODIC_B VDD VSS inverter
 
 * Each phase decode has the other phase's inverted input at the top of its
-* NMOS stack and its own input in the middle. In the other order the stack
-* node between them is cut off from both ends whenever the other phase is
-* off, and the middle gate's falling edge coupled it to 0.34 V below VSS.
+* NMOS stack and its own input in the middle. In the other order the node
+* between them was cut off at the top while its own phase was off, and the
+* other phase's start, turning the middle device off, coupled it to 0.34 V
+* below VSS.
 XANA   CATHODIC_B ANODIC EN PHASE_A_B VDD VSS nand3
 XANC   ANODIC_B CATHODIC EN PHASE_C_B VDD VSS nand3
 

@@ -360,11 +360,14 @@ Every state is right, HV and HG never close together, and the 35 order checks of
 The gap charge is at most 0.00087 nC against 0.05 nC, and the residual after SHORT at most 0.381 mV against 10 mV.
 supply_spike_ma is the largest VDD current within 1 us after a handover, which includes the charging of the switch gates and of the electrode pins when HV closes; the order checks show no handover that joins the rails.
 
-7 Remaining excursion
----------------------
+7 Rail excursion
+----------------
 
-The excursion at every corner comes from the gate nets of the H-bridge switches.
-Their drivers are the switch_array generator's minimum inverters (0.6/0.45 and 1.2/0.45), and the overlap capacitance of the 32 um and 80 um switches couples the electrode's edges onto them.
-With the drivers four times wider in a copy of the three H-bridge cells' netlists, the worst net at ss_hot_low moved to an internal node of the interlock's NAND3 at 0.359 V.
-That node floats between two off devices of the stack and is clamped by its junction.
-The row rail_excursion therefore needs wider switch drivers in the generator and a gate structure whose internal nodes do not float, and stays pending until then.
+On the first schematic with parking, the largest excursion at every corner came from the gate nets of the H-bridge switches, up to 0.57 V at fs.
+Their drivers were the switch_array generator's minimum inverters (0.6/0.45 and 1.2/0.45), and the overlap capacitance of the 32 um and 80 um switches coupled the electrode's edges onto them.
+The generator now takes the inverters' widths as options (-driver_width, and -driver_pmos_width, twice the first when not given), and the H-bridge cell hbridge_gate has inverters of 4.8/0.45 and 9.6/0.45, eight times the minimum.
+Four times the minimum left 0.281 V on the shorting switch's PMOS gate net at fs, 19 mV inside the row, and eight times 0.266 V, on SNK at code 1.
+
+With wider drivers the largest excursion moved to the internal node of the NMOS stack of each phase decode (a NAND3 of the phase input, the other phase's inverted input and EN), at 0.335 V below VSS.
+That node lay between the device of the decode's own phase input at the top, off while its phase is off, and the device of the other phase's inverted input in the middle, whose falling edge at the other phase's start coupled the node down while it was cut off at both ends.
+A stand-alone deck of the two decodes at ff_cold_high gave the node 0.344 V below VSS in that order, 0.41 V above VDD with EN at the top, and at most 16 mV past a rail with the other phase's inverted input at the top and the phase's own input in the middle, which is the order now drawn.
