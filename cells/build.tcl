@@ -87,6 +87,16 @@ if {[catch {
         -cascode_length 0.5 -cascoded {MON} -inner_ports 1
     aalvo::mirror_array polarity_mirror -type pmos -width 15 -length 2 \
         -ratios {2 2} -names {IN OUT}
+
+    # ------------------------------------------------------------------------
+    # MIM capacitors
+    # ------------------------------------------------------------------------
+
+    # The conveyor amplifiers' compensation is three 10 um plates in parallel.
+    aalvo::capacitor mim_compensation -width 10   -length 10   -units 3
+    aalvo::capacitor mim_min          -width 1.64 -length 1.64 -units 1
+    aalvo::capacitor mim_grid         -width 5    -length 4    -units 8
+    aalvo::capacitor mim_large        -width 75   -length 75   -units 1
 } message]} {
     puts stderr "build.tcl: $message"
     exit 1

@@ -36,6 +36,7 @@ The generators are listed in the table below. Widths are totals over the fingers
 | `aalvo::mirror_array` | unit devices in common-centroid order, end dummies in every row, optional cascode rows | `-type`, `-width`, `-length`, `-fingers`, `-ratios`, `-names`, `-rows`, `-cascode_length`, `-cascoded`, `-inner_ports` |
 | `aalvo::switch_array` | NMOS, PMOS or transmission-gate switches with their inverter drivers, equal or binary-weighted, optionally inside double guard rings | `-type`, `-width`, `-length`, `-fingers`, `-pmos_width`, `-pmos_length`, `-weights`, `-ring` |
 | `aalvo::matched_pair` | two devices interleaved ABBA or in a cross-quad, with dummies, equal wiring for both halves and an optional guard ring | `-type`, `-width`, `-length`, `-units`, `-fingers`, `-pattern`, `-ring` |
+| `aalvo::capacitor` | a MIM capacitor (cap_cmim) of equal plates in parallel in full rows, top plates PLUS on TopMetal1, shared bottom plate MINUS on Metal5 | `-width`, `-length`, `-units`, `-columns` |
 
 cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-written schematics.
 
