@@ -97,6 +97,17 @@ if {[catch {
     aalvo::capacitor mim_min          -width 1.64 -length 1.64 -units 1
     aalvo::capacitor mim_grid         -width 5    -length 4    -units 8
     aalvo::capacitor mim_large        -width 75   -length 75   -units 1
+
+    # ------------------------------------------------------------------------
+    # Logic gates
+    # ------------------------------------------------------------------------
+
+    aalvo::gate gate_inverter    -function inverter
+    aalvo::gate gate_inverter_x4 -function inverter -nmos_width 2.4 -pmos_width 4.8
+    aalvo::gate gate_nand2       -function nand2
+    aalvo::gate gate_nand3       -function nand3
+    aalvo::gate gate_nor2        -function nor2
+    aalvo::gate gate_delay       -function delay
 } message]} {
     puts stderr "build.tcl: $message"
     exit 1

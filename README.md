@@ -37,6 +37,7 @@ The generators are listed in the table below. Widths are totals over the fingers
 | `aalvo::switch_array` | NMOS, PMOS or transmission-gate switches with their inverter drivers, equal or binary-weighted, optionally inside double guard rings | `-type`, `-width`, `-length`, `-fingers`, `-pmos_width`, `-pmos_length`, `-weights`, `-ring` |
 | `aalvo::matched_pair` | two devices interleaved ABBA or in a cross-quad, with dummies, equal wiring for both halves and an optional guard ring | `-type`, `-width`, `-length`, `-units`, `-fingers`, `-pattern`, `-ring` |
 | `aalvo::capacitor` | a MIM capacitor (cap_cmim) of equal plates in parallel in full rows, top plates PLUS on TopMetal1, shared bottom plate MINUS on Metal5 | `-width`, `-length`, `-units`, `-columns` |
+| `aalvo::gate` | a static CMOS inverter, NAND2, NAND3, NOR2 or delay stage in one NMOS row and one PMOS row, with VSS and VDD rails at fixed heights so that gates abut into a row | `-function`, `-nmos_width`, `-pmos_width`, `-length`, `-pmos_length`; for the delay stage `-stage_width`, `-stage_pmos_width`, `-stage_length`, `-stage_pmos_length`, `-load_width`, `-load_length` |
 
 cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-written schematics.
 
