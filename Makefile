@@ -32,7 +32,9 @@ signoff: layout
 	signoff run signoff/primitives.toml
 	signoff run signoff/stim_channel.toml
 
+# The hand-calculation tests read signoff's extracted netlists.
 test: layout
+	signoff run signoff/primitives.toml --only pex >build/pex.log 2>&1 || { tail -20 build/pex.log; exit 1; }
 	bash tests/run
 
 # ----------------------------------------------------------------------------

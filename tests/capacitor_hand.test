@@ -113,8 +113,6 @@ proc bench_capacitance {} {
     return [expr {$farads * 1e15}]
 }
 
-testConstraint extracted [expr {[file isfile $extracted] && [auto_execok ngspice] ne ""}]
-
 # ----------------------------------------------------------------------------
 # Hand figure
 # ----------------------------------------------------------------------------
@@ -136,7 +134,15 @@ test capacitor_hand-2.0 {the committed extracted figure is within 5% of the hand
     expr {abs($extracted_figure / $hand_figure - 1) <= $tolerance}
 } -result 1
 
-test capacitor_hand-2.1 {the latest sign-off netlist is within 5% of the hand figure} -constraints extracted -body {
+# make test runs signoff's extraction of the primitives first, so that the
+# netlist is there; a missing netlist or ngspice fails this test.
+test capacitor_hand-2.1 {the latest sign-off netlist is within 5% of the hand figure} -body {
+    if {![file isfile $extracted]} {
+        return -code error "no extracted netlist $extracted; run signoff run signoff/primitives.toml --only pex"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        return -code error "ngspice is not on the path"
+    }
     set measured [bench_capacitance]
     puts [outputChannel] [format "mim_compensation: hand %.2f fF, extracted %.2f fF, extracted / hand %.4f" \
         $hand_figure $measured [expr {$measured / $hand_figure}]]
