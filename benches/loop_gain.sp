@@ -53,7 +53,8 @@ XAMPK  VDD   VSS   XMON  XN    OUTN  PB    amp_sink
 VPH    PHASE 0     {phase_on}
 VPK    PARK  0     {vdd - phase_on}
 XHB    SRC   ESRC  PHASE ESNK  SNK   PHASE XS1   XS2   0     VDD   VSS   hbridge_gate
-XPARK  SRC   PARK  SNK   PARK  VDD   VSS   park
+XPARKA SRC   VSS   PARK  VDD   VSS   park_source
+XPARKC SNK   VDD   PARK  VDD   VSS   park_sink
 RESRC  ESRC  CSRC  {load}
 VCSRC  CSRC  0     {cap_volts}
 RESNK  ESNK  CSNK  {load}

@@ -67,13 +67,22 @@ if {[catch {
         -weights {1} -ring 2
 
     # ------------------------------------------------------------------------
-    # DAC and trim bit switches
+    # DAC, trim and steering switches
     # ------------------------------------------------------------------------
 
     aalvo::switch_array switch_dac  -type gate -width 0.6 -length 0.45 -fingers 1 \
         -pmos_width 1.2 -pmos_length 0.4 -weights {1 2 4 8}
     aalvo::switch_array switch_trim -type pmos -width 1   -length 0.4  -fingers 1 \
         -weights {1 2 4 8 16}
+    aalvo::switch_array switch_steer -type gate -width 0.6 -length 0.45 -fingers 1 \
+        -pmos_width 1.2 -pmos_length 0.4 -weights {1 1}
+
+    # ------------------------------------------------------------------------
+    # Parking switches
+    # ------------------------------------------------------------------------
+
+    aalvo::switch_array park_source -type nmos -width 4  -length 0.45 -fingers 2 -weights {1}
+    aalvo::switch_array park_sink   -type pmos -width 10 -length 0.4  -fingers 2 -weights {1}
 
     # ------------------------------------------------------------------------
     # Conveyor mirrors at channel size

@@ -17,6 +17,9 @@
 .include ../cells/hbridge_nmos.spice
 .include ../cells/pair_nmos_abba.spice
 .include ../cells/pair_pmos_abba.spice
+.include ../cells/switch_steer.spice
+.include ../cells/park_source.spice
+.include ../cells/park_sink.spice
 
 * ----------------------------------------------------------------------------
 * Logic gates
@@ -203,45 +206,6 @@ XC3    ZERO  OUT cap_cmim w=10u l=10u
 .ends
 
 * ----------------------------------------------------------------------------
-* Steering switches
-* ----------------------------------------------------------------------------
-
-* Two transmission gates of the DAC's unit bit switch, as
-* aalvo::switch_array -type gate -weights {1 1} draws them.
-.subckt switch_steer A0 B0 C0 A1 B1 C1 VDD VSS
-XI0N  CB0 C0  VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XI0P  CB0 C0  VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
-XJ0N  CT0 CB0 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XJ0P  CT0 CB0 VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
-XS0N  A0  CT0 B0  VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XS0P  A0  CB0 B0  VDD sg13_hv_pmos w=1.2u l=0.4u  ng=1
-XI1N  CB1 C1  VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XI1P  CB1 C1  VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
-XJ1N  CT1 CB1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XJ1P  CT1 CB1 VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
-XS1N  A1  CT1 B1  VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XS1P  A1  CB1 B1  VDD sg13_hv_pmos w=1.2u l=0.4u  ng=1
-.ends
-
-* ----------------------------------------------------------------------------
-* Parking switches
-* ----------------------------------------------------------------------------
-
-* PA ties SRC to VSS and PC ties SNK to VDD while their phase switches are
-* open, so that each half's keep-alive current flows and both loops stay in
-* regulation. A high control closes either switch.
-.subckt park SRC PA SNK PC VDD VSS
-XIAN  PAB  PA   VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XIAP  PAB  PA   VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
-XJAN  PAT  PAB  VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XJAP  PAT  PAB  VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
-XSA   SRC  PAT  VSS VSS sg13_hv_nmos w=4u   l=0.45u ng=2
-XICN  PCB  PC   VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XICP  PCB  PC   VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
-XSC   SNK  PCB  VDD VDD sg13_hv_pmos w=10u  l=0.4u  ng=2
-.ends
-
-* ----------------------------------------------------------------------------
 * Channel
 * ----------------------------------------------------------------------------
 
@@ -269,7 +233,12 @@ XAMPK  VDD VSS XMON XN CASN PB amp_sink
 XHB    SRC E1 SA E1 SNK SC E1 E2 SS VDD VSS hbridge_gate
 XHV    E2 VDD HV VDD VSS hbridge_pmos
 XHG    E2 VSS HG VDD VSS hbridge_nmos
-XPARK  SRC PA SNK PC VDD VSS park
+
+* PA ties SRC to VSS and PC ties SNK to VDD while their phase switches are
+* open, so that each half's keep-alive current flows and both loops stay in
+* regulation.
+XPARKA SRC VSS PA VDD VSS park_source
+XPARKC SNK VDD PC VDD VSS park_sink
 XCTL   VDD VSS EN ANODIC CATHODIC SHORT ENB STEER_A STEER_C SA SC SS HV HG
 + PA PC control
 .ends

@@ -75,7 +75,7 @@ The design in use keeps the output stage at 1.28 uA and halves the capacitor.
 2 Loop gain
 -----------
 
-The deck benches/loop_gain.sp holds both halves of the conveyor with the channel's own subcircuits: bias, dac_array with switch_dac, source_mirror, switch_trim at code 16, polarity_mirror, sink_mirror, amp_source, amp_sink, hbridge_gate for SA and SC, and park for PA and PC.
+The deck benches/loop_gain.sp holds both halves of the conveyor with the channel's own subcircuits: bias, dac_array with switch_dac, source_mirror, switch_trim at code 16, polarity_mirror, sink_mirror, amp_source, amp_sink, hbridge_gate for SA and SC, and park_source and park_sink for PA and PC.
 The electrode is its resistor to a source at the capacitor's end-of-phase voltage.
 Each loop is broken between its amplifier's output and the cascode gate by an inductor of 1 GH, and a capacitor of 1 F drives the gate with the AC source.
 The loop gain is ``-v(OUT) / v(CAS)``, and the margin is 180 degrees plus its phase where its magnitude is 1.
