@@ -9,7 +9,7 @@ namespace eval calibrate {
     variable probes       5
     variable pipe         ""
     variable deck         ""
-    variable attempts     {{2 1u} {2 0.7u} {1 1u} {1 0.7u}}
+    variable attempts     {{trap 2 1u} {trap 2 0.7u} {gear 1 1u} {gear 1 0.7u}}
 
     # Five searched codes, the two range ends for the reach and code 1 make
     # eight transients at most. Retries are not counted.
@@ -228,6 +228,7 @@ proc calibrate::deck {path header netlist} {
     # SHORT stays released after the anodic phase, so that the anodic
     # window counts the electrode current alone
     puts $file ".param hold = 100u"
+    puts $file ".csparam cap = {cap}"
     puts $file ".end"
     close $file
 }
@@ -273,10 +274,10 @@ proc calibrate::stop {} {
 }
 
 # One pulse at a DAC code and a trim code; returns {anodic cathodic} in C.
-# Each attempt is an integration order and a maximum step. Second-order Gear
-# takes about a third of backward Euler's time points at the phase edges,
-# but stops more often with "Timestep too small". A stop falls at a random
-# edge and moves with the step, so a stopped pulse is run again in a fresh
+# Each attempt is an integration method, its order and a maximum step. The
+# trapezoidal rule takes about a third of backward Euler's time points and
+# stopped with "Timestep too small" in none of 16 pulses tried, where
+# second-order Gear stopped in 4 of 8. A stopped pulse is run again in a fresh
 # ngspice at a nearby step, then by backward Euler. Any other error ends
 # the search.
 proc calibrate::simulate {dac trim} {
@@ -288,30 +289,40 @@ proc calibrate::simulate {dac trim} {
         error "calibrate: more than $limit transients asked for"
     }
     foreach attempt $attempts {
-        lassign $attempt order step
-        if {![catch {pulse $dac $trim $order $step} charges]} {
+        lassign $attempt method order step
+        if {![catch {pulse $dac $trim $method $order $step} charges]} {
             return $charges
         }
         if {![string match "*Timestep too small*" $charges] || $attempt eq [lindex $attempts end]} {
             error $charges
         }
-        puts "calibrate: trim code $trim, DAC code $dac stopped at order $order and a $step step; run again"
+        puts "calibrate: trim code $trim, DAC code $dac stopped by $method at order $order and a $step step; run again"
         stop
         start $deck
     }
 }
 
 # Reset reads the circuit again at the new parameters and keeps the Monte
-# Carlo sample drawn at load.
-proc calibrate::pulse {dac trim order step} {
+# Carlo sample drawn at load. Each phase's charge is the electrode
+# capacitor's charge change over the phase, which carries all of the E1
+# current. The trapezoidal rule rings in branch currents, and the integral
+# of the E1 current came out 0.2 % off at ff_cold_high, where the capacitor
+# voltage agreed with a run at a tenth of the step within 1e-5.
+proc calibrate::pulse {dac trim method order step} {
     set lines [list \
         "alterparam code = $dac" \
         "alterparam trim = $trim" \
         "reset" \
-        "option maxord=$order" \
+        "option method=$method maxord=$order" \
         "tran 0.1u 225u 0 $step" \
-        "meas tran cathodic integ i(VE1) from=10u to=115u" \
-        "meas tran anodic integ i(VE1) from=115u to=225u" \
+        "meas tran start_ec find v(ec) at=10u" \
+        "meas tran start_e2 find v(e2) at=10u" \
+        "meas tran middle_ec find v(ec) at=115u" \
+        "meas tran middle_e2 find v(e2) at=115u" \
+        "meas tran end_ec find v(ec) at=225u" \
+        "meas tran end_e2 find v(e2) at=225u" \
+        {let cathodic = cap * ((middle_ec - middle_e2) - (start_ec - start_e2))} \
+        {let anodic = cap * ((end_ec - end_e2) - (middle_ec - middle_e2))} \
         {let negative = -cathodic} \
         {echo CALIBRATE anodic $&anodic} \
         {echo CALIBRATE cathodic $&negative} \

@@ -236,7 +236,9 @@ The benches keep running by their integration order and by retrying.
 The pulse bench integrates with second-order Gear at trtol=1, so that ringing is not damped away.
 The other transient benches integrate by backward Euler, as the sign-off header sets it, and run through benches/transient.py, which runs a deck again at 0.7, 0.45 and 0.3 times its steps when a transient stops.
 With second-order Gear in place of backward Euler, one sign-off run lost the compliance figure at two corners and the switch-state figures at sf, every retried step stopping, against no stop at all in those benches by backward Euler.
-The calibration routine runs its pulses by second-order Gear, which took about a third of the time points of backward Euler, and reruns a stopped pulse in a fresh ngspice at 0.7 us, then by backward Euler at 1 us and 0.7 us.
+The calibration routine runs its pulses by the trapezoidal rule, which took about a third of the Newton iterations of backward Euler, and reruns a stopped pulse in a fresh ngspice at 0.7 us, then by backward Euler at 1 us and 0.7 us.
+It takes each phase's charge from the electrode capacitor's voltage, because the trapezoidal rule rings in branch currents: at ff_cold_high the integral of the E1 current came out 0.2 % low, and the capacitor's charge agreed with backward Euler and with a run at a tenth of the step within 1e-5.
+In one run at tt and its 40 Monte Carlo samples, 19 of about 80 such pulses stopped once or twice and went through on a retry.
 A charge tolerance (chgtol) of 1 pC cut one calibration transient's time by four, with the phase charges unchanged to 0.002 %, but with it the fullscale, compliance and supply transients stopped at ff_cold_high at every retried step, so the benches keep the default.
 
 5 Pulse bench

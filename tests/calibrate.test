@@ -791,6 +791,7 @@ test calibrate-9.0 {the deck includes the shared hook-up by absolute paths} -bod
     ".include \"[file join $root benches hookup.spice]\"" \
     ".include \"[file join $root benches pulse_train.spice]\"" \
     ".param hold = 100u" \
+    ".csparam cap = {cap}" \
     ".end"]
 
 test calibrate-9.1 {a root without benches/hookup.spice fails} -setup {
@@ -859,10 +860,10 @@ proc fake_steps {} {
 
 proc fake_orders {} {
     lmap line [fake_lines] {
-        if {![string match "option maxord=*" $line]} {
+        if {![regexp {^option method=(\S+) maxord=(\d+)$} $line -> method order]} {
             continue
         }
-        string range $line 14 end
+        list $method $order
     }
 }
 
@@ -880,10 +881,16 @@ test calibrate-10.0 {a pulse sets the codes by alterparam and reset} -setup {
     "alterparam code = 15" \
     "alterparam trim = 20" \
     "reset" \
-    "option maxord=2" \
+    "option method=trap maxord=2" \
     "tran 0.1u 225u 0 1u" \
-    "meas tran cathodic integ i(VE1) from=10u to=115u" \
-    "meas tran anodic integ i(VE1) from=115u to=225u" \
+    "meas tran start_ec find v(ec) at=10u" \
+    "meas tran start_e2 find v(e2) at=10u" \
+    "meas tran middle_ec find v(ec) at=115u" \
+    "meas tran middle_e2 find v(e2) at=115u" \
+    "meas tran end_ec find v(ec) at=225u" \
+    "meas tran end_e2 find v(e2) at=225u" \
+    {let cathodic = cap * ((middle_ec - middle_e2) - (start_ec - start_e2))} \
+    {let anodic = cap * ((end_ec - end_e2) - (middle_ec - middle_e2))} \
     {let negative = -cathodic} \
     {echo CALIBRATE anodic $&anodic} \
     {echo CALIBRATE cathodic $&negative} \
@@ -908,8 +915,8 @@ test calibrate-10.2 {too small a step is run again at 0.7u in a fresh ngspice} -
         [llength [lsearch -all [fake_lines] "start *"]] $calibrate::transients
 } -cleanup {
     calibrate::stop
-} -output "calibrate: trim code 20, DAC code 15 stopped at order 2 and a 1u step; run again\n" \
-  -result {1 {1u 0.7u} {2 2} 2 1}
+} -output "calibrate: trim code 20, DAC code 15 stopped by trap at order 2 and a 1u step; run again\n" \
+  -result {1 {1u 0.7u} {{trap 2} {trap 2}} 2 1}
 
 test calibrate-10.3 {a stop at every attempt fails, backward Euler last} -setup {
     fake_start stuck
@@ -918,8 +925,8 @@ test calibrate-10.3 {a stop at every attempt fails, backward Euler last} -setup 
         [fake_steps] [fake_orders]
 } -cleanup {
     calibrate::stop
-} -match glob -output "*order 2 and a 1u step*order 2 and a 0.7u step*order 1 and a 1u step*" \
-  -result {1 1 {1u 0.7u 1u 0.7u} {2 2 1 1}}
+} -match glob -output "*trap at order 2 and a 1u step*trap at order 2 and a 0.7u step*gear at order 1 and a 1u step*" \
+  -result {1 1 {1u 0.7u 1u 0.7u} {{trap 2} {trap 2} {gear 1} {gear 1}}}
 
 test calibrate-10.4 {a garbled figure fails the pulse} -setup {
     fake_start garbled
