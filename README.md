@@ -9,7 +9,7 @@ On a fresh machine of the project's kind, two commands do everything from the pr
 | Command | What it does |
 |---|---|
 | `make` | draws every layout from source with Magic, signs the cells off with `signoff run signoff/primitives.toml` and the channel with `signoff run signoff/stim_channel.toml` |
-| `make test` | draws the layouts if needed and runs every test file under tests/ |
+| `make test` | draws the layouts if needed, extracts the primitive cells with `signoff run signoff/primitives.toml --only pex` for the hand-calculation tests, and runs every test file under tests/; a case listed in tests/misses that fails is printed as a known miss and does not fail the run |
 
 `bash .ci/run` is the continuous-integration job. It installs the Debian packages it needs, runs both commands above, prints the pending list and the time of each step, and fails when sign-off fails.
 
