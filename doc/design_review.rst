@@ -120,13 +120,13 @@ The note Output stage between and within phases (the output stage note) gives th
      - Device stress on every pulse.
      - Parking switches PA and PC carry each half's keep-alive current between phases, so both loops stay in regulation, and each switches make-before-break with its phase switch.
      - The row rail_excursion of the pulse bench, and the planted bug tests/cases/pulse_bugs/no_parking.patch in tests/pulse_bench.test.
-     - CASP and CASN stay inside the rails in every in-compliance pulse. The row rail_excursion is still missed, at the gate nets of the H-bridge switches (output stage note, section 7), and is pending.
+     - CASP and CASN stay inside the rails in every in-compliance pulse. The row rail_excursion is met on the schematic at every corner since the H-bridge drivers were widened and the phase decodes' inputs reordered (output stage note, section 7, and Table 5), and is pending for the layout.
    * - 9
      - The E1 current took 2.04 us (anodic, 25 kOhm) and 3.36 us (cathodic, second pulse) to settle within 1 % at ff_cold_high.
      - Charge error, missed budget.
      - The parking of finding 8, and an output stage of 1.28 uA with a compensation capacitor of 0.45 pF, so that the cascode gate slews to its full-scale voltage in a few hundred ns.
      - The row settling of the pulse bench; the planted bug no_parking must fail it, and does.
-     - Met on the schematic at every corner: at most 0.540 us, the anodic phase of code 8 into 25 kOhm at ss_hot_low (output stage note, Table 5). The planted bug no_parking fails it at ff_cold_high. Pending for the layout.
+     - Met on the schematic at every corner (output stage note, Table 5). The planted bug no_parking fails it at ff_cold_high when its transient runs through; in one run of the suite the transient stopped at every retried step, and the case is listed in tests/misses. Pending for the layout.
    * - 10
      - Both loops rang at code 1. The MOS Miller capacitors left inversion, the source loop had -18.7 degrees of margin and the sink loop -3.4 degrees at ff_cold_high, and a 2.5 MHz limit cycle of 3.9 uA peak-to-peak ran through the code-1 anodic phase.
      - A 13 % charge error at code 1.
@@ -138,11 +138,11 @@ The note Output stage between and within phases (the output stage note) gives th
      - Junction forward bias at every edge.
      - Minimum-length delay stages loaded by MOS capacitors to both rails.
      - The row rail_excursion over every channel net.
-     - The delay stages' nets stay inside the rails in the pulse bench. The row is pending for the reason of finding 8.
+     - The delay stages' nets stay inside the rails in the pulse bench, and the row is met on the schematic (finding 8). Pending for the layout.
    * - (none)
      - The idle channel's operating point failed at ff_cold_high with SHORT low.
      - Benches had to start from a supply ramp.
-     - The first Newton solve from the all-zero guess meets a singular matrix at the electrode, whose switches are all off and whose capacitor is open at DC. The benches set noopiter, which goes straight to gmin stepping.
+     - The first Newton solve from the all-zero guess turns NaN, as the kit's compiled MOS model limits no step, and with the electrode's switches all off its capacitor leaves it open at DC. The hook-up sets noopiter for every bench, which goes straight to gmin stepping.
      - The operating point at the five corners with SHORT low and high (output stage note, section 3), and every bench, which now starts from it.
      - Converges at all ten points without a warning.
    * - 12
