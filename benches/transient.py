@@ -15,7 +15,9 @@ import sys
 # the kit's compiled PSP model one channel transient in a few stops with
 # "Timestep too small" a few ns into a logic or switch edge, the whole
 # solution having turned NaN, and the same deck at another step runs through.
-STEPS = (1.0, 0.7, 0.45, 0.3)
+# One pulse deck at ff_cold_high stopped 6.5 ns into a cathodic start at
+# the first three steps and ran through at the fourth, so a fifth is kept.
+STEPS = (1.0, 0.7, 0.45, 0.3, 0.2)
 
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted", re.I)
 FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|interrupted due to error|"

@@ -60,7 +60,7 @@ if {[catch {
     # ------------------------------------------------------------------------
 
     aalvo::switch_array hbridge_gate -type gate -width 32 -length 0.45 -fingers 8 \
-        -pmos_width 80 -pmos_length 0.4 -weights {1 1 1} -driver_width 4.8 -ring 2
+        -pmos_width 80 -pmos_length 0.4 -weights {1 1 1} -driver_width 3.6 -ring 2
     aalvo::switch_array hbridge_pmos -type pmos -width 50 -length 0.4  -fingers 5 \
         -weights {1} -ring 2
     aalvo::switch_array hbridge_nmos -type nmos -width 16 -length 0.45 -fingers 4 \
@@ -81,8 +81,8 @@ if {[catch {
     # Parking switches
     # ------------------------------------------------------------------------
 
-    aalvo::switch_array park_source -type nmos -width 4  -length 0.45 -fingers 2 -weights {1}
-    aalvo::switch_array park_sink   -type pmos -width 10 -length 0.4  -fingers 2 -weights {1}
+    aalvo::switch_array park_source -type nmos -width 8  -length 0.45 -fingers 4 -weights {1}
+    aalvo::switch_array park_sink   -type pmos -width 20 -length 0.4  -fingers 4 -weights {1}
 
     # ------------------------------------------------------------------------
     # Conveyor mirrors at channel size

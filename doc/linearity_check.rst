@@ -17,7 +17,7 @@ Each code's current is the mean of the E1 current over the last 1 us of its inte
 The deck prints the code 15 currents as fullscale_source_ua and fullscale_sink_ua.
 A Monte Carlo sample keeps its mismatch for all 32 codes, as they lie in one transient.
 
-The deck runs through benches/transient.py, which runs a transient that stops with "Timestep too small" again at 0.7, 0.45 and 0.3 times its time steps, and fails the run if none of them gets through.
+The deck runs through benches/transient.py, which runs a transient that stops with "Timestep too small" again at 0.7, 0.45, 0.3 and 0.2 times its time steps, and fails the run if none of them gets through.
 The sign-off command then runs the post script on the file the run wrote.
 
 The post script benches/linearity.py reads the file and turns the cathodic currents round, so that both polarities rise with the code.

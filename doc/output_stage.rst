@@ -234,7 +234,7 @@ benches/hookup.spice therefore carries 1 pF on IREF for every bench; the phase e
 
 The benches keep running by their integration order and by retrying.
 The pulse bench integrates with second-order Gear at trtol=1, so that ringing is not damped away.
-The other transient benches integrate by backward Euler, as the sign-off header sets it, and run through benches/transient.py, which runs a deck again at 0.7, 0.45 and 0.3 times its steps when a transient stops.
+The other transient benches integrate by backward Euler, as the sign-off header sets it, and run through benches/transient.py, which runs a deck again at 0.7, 0.45, 0.3 and 0.2 times its steps when a transient stops.
 With second-order Gear in place of backward Euler, one sign-off run lost the compliance figure at two corners and the switch-state figures at sf, every retried step stopping, against no stop at all in those benches by backward Euler.
 The calibration routine runs its pulses by the trapezoidal rule, which took about a third of the Newton iterations of backward Euler, and reruns a stopped pulse in a fresh ngspice at 0.7 us, then by backward Euler at 1 us and 0.7 us.
 It takes each phase's charge from the electrode capacitor's voltage, because the trapezoidal rule rings in branch currents: at ff_cold_high the integral of the E1 current came out 0.2 % low, and the capacitor's charge agreed with backward Euler and with a run at a tenth of the step within 1e-5.
@@ -367,8 +367,48 @@ supply_spike_ma is the largest VDD current within 1 us after a handover, which i
 
 On the first schematic with parking, the largest excursion at every corner came from the gate nets of the H-bridge switches, up to 0.57 V at fs.
 Their drivers were the switch_array generator's minimum inverters (0.6/0.45 and 1.2/0.45), and the overlap capacitance of the 32 um and 80 um switches coupled the electrode's edges onto them.
-The generator now takes the inverters' widths as options (-driver_width, and -driver_pmos_width, twice the first when not given), and the H-bridge cell hbridge_gate has inverters of 4.8/0.45 and 9.6/0.45, eight times the minimum.
-Four times the minimum left 0.281 V on the shorting switch's PMOS gate net at fs, 19 mV inside the row, and eight times 0.266 V, on SNK at code 1.
+The generator now takes the inverters' widths as options (-driver_width, and -driver_pmos_width, twice the first when not given), and the H-bridge cell hbridge_gate has inverters of 3.6/0.45 and 7.2/0.45, six times the minimum.
+The runs below are `signoff sim signoff/stim_channel.toml pulse --schematic --samples 0` on the schematic of commit 55429fc with the drivers and parking switches changed as the table says; the figure is the largest excursion over the four cases at each corner, and its net.
+
+.. list-table:: Largest excursion by driver width and parking switch width
+   :header-rows: 1
+
+   * - drivers
+     - PA / PC
+     - worst
+     - net, corner
+     - stopped transients
+   * - 4x
+     - 4 / 10 um
+     - 0.417 V
+     - xhb.cb2, fs
+     - 0 of 20
+   * - 6x
+     - 4 / 10 um
+     - 0.311 V
+     - snk, ff_cold_high
+     - 0 of 20
+   * - 8x
+     - 4 / 10 um
+     - 0.302 V
+     - snk, fs (fs and ff_cold_high run)
+     - the code 8 case at ff_cold_high at all four steps
+   * - 8x
+     - 8 / 20 um
+     - 0.240 V
+     - xbits.ct3, ff_cold_high
+     - 6
+   * - 6x
+     - 8 / 20 um
+     - 0.240 V
+     - xbits.ct3, ff_cold_high
+     - 3
+
+Four-times drivers let HV's lift of E2 at the cathodic start kick the shorting switch's PMOS gate net (xhb.cb2) above VDD through the 80 um switch's overlap capacitance.
+Wider drivers hold that net, but open SA and SC faster: at the end of a phase the parking switch has already closed, and the opening switch's channel charge and gate edge kick SRC below VSS and SNK above VDD against the parking switch alone.
+With eight-times drivers SNK rose 0.302 V above VDD at fs, and at ff_cold_high the code 8 case stopped at every step.
+Parking switches of twice the width, PA 8/0.45 and PC 20/0.4, hold SRC and SNK within 0.21 V of their rail at every corner, and the largest excursion is then 0.240 V on the gate net of the DAC's bit 3 switch at ff_cold_high.
+Of the five corners' twenty transients with six-times drivers, three were run again (the code 1 case at ff_cold_high, which stopped 6.5 ns into the first cathodic start at the first three steps and ran through at the fourth), against six with eight-times drivers, so six times the minimum is drawn, and benches/transient.py keeps a fifth step of 0.2 times the first.
 
 With wider drivers the largest excursion moved to the internal node of the NMOS stack of each phase decode (a NAND3 of the phase input, the other phase's inverted input and EN), at 0.335 V below VSS.
 That node lay between the device of the decode's own phase input at the top, off while its phase is off, and the device of the other phase's inverted input in the middle, whose falling edge at the other phase's start coupled the node down while it was cut off at both ends.

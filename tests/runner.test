@@ -249,14 +249,21 @@ test runner-3.2 {errors after a stopped transient still give a retry} -setup {
     list $status [tries]
 } -result {0 {{tran 5e-08 560u 0 1e-07} {tran 3.5e-08 560u 0 7e-08}}}
 
-test runner-3.3 {a run that stops at 0.3 of the step too fails} -setup {
+test runner-3.3 {a run that stops at 0.2 of the step too fails} -setup {
     signoff {RUNNER_STOP_ABOVE 1e-9}
 } -body {
     lassign [drive run [bench bench] $work] status output
     list $status [lindex [split $output "\n"] end] [tries]
-} -result [list 1 "drive.py: bench: a transient did not converge at any of 4 steps; see $work/bench.log" \
+} -result [list 1 "drive.py: bench: a transient did not converge at any of 5 steps; see $work/bench.log" \
     [list {tran 5e-08 560u 0 1e-07} {tran 3.5e-08 560u 0 7e-08} {tran 2.25e-08 560u 0 4.5e-08} \
-    {tran 1.5e-08 560u 0 3e-08}]]
+    {tran 1.5e-08 560u 0 3e-08} {tran 1e-08 560u 0 2e-08}]]
+
+test runner-3.7 {a run that stops down to 0.3 of the step converges at 0.2 of it} -setup {
+    signoff {RUNNER_STOP_ABOVE 1.2e-8}
+} -body {
+    lassign [drive run [bench bench] $work] status output
+    list $status [llength [tries]] [lindex [tries] end]
+} -result {0 5 {tran 1e-08 560u 0 2e-08}}
 
 test runner-3.4 {an error line fails at once} -setup {
     signoff {RUNNER_FAKE error}

@@ -49,7 +49,7 @@ The benches in benches/ print the figures that the rows name. Every channel benc
 
 | Bench | Runs as | Rows |
 |---|---|---|
-| fullscale, compliance, supply, states | `python3 benches/transient.py BENCH.sp`, which runs a deck again at 0.7, 0.45 and 0.3 times its steps when a transient stops with "Timestep too small" | fullscale, compliance, supply, switch states |
+| fullscale, compliance, supply, states | `python3 benches/transient.py BENCH.sp`, which runs a deck again at 0.7, 0.45, 0.3 and 0.2 times its steps when a transient stops with "Timestep too small" | fullscale, compliance, supply, switch states |
 | pulse | `python3 benches/pulse.py`, four transients at a 50 ns step measured from their raw files | settling, ripple, rail_excursion |
 | linearity | a transient that steps through every code, run through benches/transient.py, and benches/linearity.py | dnl, inl |
 | calibrate | `tclsh calibrate/calibrate.tcl`, the calibration routine | mismatch, trim reach |
