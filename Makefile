@@ -49,6 +49,8 @@ doc: layout
 	mkdir -p doc/generated doc/pictures
 	python3 doc/tables.py $(REPORT) cells --output doc/generated/cells.rst
 	python3 doc/tables.py $(REPORT) spec --output doc/generated/spec.rst
+	klayout -zz -r doc/floorplan.py -rd gds=build/gds -rd report=$(REPORT) \
+	    -rd png=doc/pictures/floorplan.png -rd table=doc/generated/floorplan.rst
 	for cell in $(CELLS); do \
 	    klayout -zz -r doc/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/pictures/$$cell.png || exit 1; \
 	done

@@ -120,7 +120,7 @@ The note Output stage between and within phases (the output stage note) gives th
      - Device stress on every pulse.
      - Parking switches PA and PC carry each half's keep-alive current between phases, so both loops stay in regulation, and each switches make-before-break with its phase switch.
      - The row rail_excursion of the pulse bench, and the planted bug tests/cases/pulse_bugs/no_parking.patch in tests/pulse_bench.test.
-     - CASP and CASN stay inside the rails in every in-compliance pulse. The row rail_excursion is met on the schematic at every corner since the H-bridge drivers were widened and the phase decodes' inputs reordered (output stage note, section 7, and Table 5), and is pending for the layout.
+     - CASP and CASN stay inside the rails in every in-compliance pulse. The row rail_excursion is met on the schematic at every corner since the H-bridge drivers were widened to six times the minimum, the parking switches to twice their first width and the phase decodes' inputs reordered (output stage note, section 7, and Table 5), and is pending for the layout.
    * - 9
      - The E1 current took 2.04 us (anodic, 25 kOhm) and 3.36 us (cathodic, second pulse) to settle within 1 % at ff_cold_high.
      - Charge error, missed budget.

@@ -79,7 +79,7 @@ The deck benches/loop_gain.sp holds both halves of the conveyor with the channel
 The electrode is its resistor to a source at the capacitor's end-of-phase voltage.
 Each loop is broken between its amplifier's output and the cascode gate by an inductor of 1 GH, and a capacitor of 1 F drives the gate with the AC source.
 The loop gain is ``-v(OUT) / v(CAS)``, and the margin is 180 degrees plus its phase where its magnitude is 1.
-The figures came from these commands, run from the project's root.
+The figures came from these commands, run from the project's root on commit 5fed1f6.
 
 .. code-block:: sh
 
@@ -140,7 +140,7 @@ Table 3 gives the sink loop in the same way.
      - Code 8, 25 kOhm
      - Parked
    * - tt
-     - 97.2, 1.64
+     - 97.1, 1.64
      - 98.7, 1.73
      - 98.2, 1.70
      - 90.8, 1.50
