@@ -117,6 +117,13 @@ if {[catch {
     aalvo::gate gate_nand3       -function nand3
     aalvo::gate gate_nor2        -function nor2
     aalvo::gate gate_delay       -function delay
+
+    # ------------------------------------------------------------------------
+    # Channel blocks
+    # ------------------------------------------------------------------------
+
+    # The switch sequencing, wired from its schematic in four rows
+    aalvo::logic_block control -schematic [file join $root cells control.spice] -rows 4
 } message]} {
     puts stderr "build.tcl: $message"
     exit 1

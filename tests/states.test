@@ -175,13 +175,22 @@ proc failed_checks {name} {
 # patch, not after the run, so that an edit to the schematic made during
 # the run's minutes is not taken for the patch.
 proc run_patched {name} {
-    global channel cases
-    set before [read_text $channel]
+    global root work cases
+    set before [schematic_text $root]
     set netlist [prepare_case $name [file join $cases $name.patch]]
-    set after [read_text $channel]
-    set patched [read_text $netlist]
+    set after [schematic_text $root]
+    set patched [schematic_text [file join $work $name]]
     set count [run_case $name $netlist]
     list [expr {$after eq $before}] [expr {$patched ne $before}] $count
+}
+
+# Channel and cell schematics of a project or a case folder, as one text
+proc schematic_text {folder} {
+    set text [read_text [file join $folder channel stim_channel.spice]]
+    foreach path [lsort [glob -directory [file join $folder cells] *.spice]] {
+        append text [read_text $path]
+    }
+    return $text
 }
 
 # ----------------------------------------------------------------------------

@@ -43,7 +43,7 @@ cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-
 
 ## 3 Channel
 
-channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer and the parking switches park_source and park_sink, and adds the channel's own blocks not drawn yet, which are the bias, the two conveyor amplifiers with their MIM compensation and the control logic with its delay chains. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. The channel's layout is not drawn yet, so `signoff run signoff/stim_channel.toml` holds every row of the specification to the schematic, and each row stays on the pending list.
+channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer and the parking switches park_source and park_sink, and the control logic with its delay chains, cells/control.spice, built from the logic gate cells gate_inverter, gate_nand2, gate_nand3, gate_nor2 and gate_delay. It adds the blocks that have no cell yet, which are the bias and the two conveyor amplifiers with their MIM compensation. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. The channel's layout is not drawn yet, so `signoff run signoff/stim_channel.toml` holds every row of the specification to the schematic, and each row stays on the pending list.
 
 The benches in benches/ print the figures that the rows name. Every channel bench includes benches/hookup.spice, which instantiates the channel with its supply, reference, codes, trims and electrode and sets the edge timing, and most include benches/pulse_train.spice, the standard pulse. They start from the idle channel's operating point with SHORT high.
 
