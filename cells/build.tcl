@@ -117,6 +117,73 @@ if {[catch {
     aalvo::gate gate_nand3       -function nand3
     aalvo::gate gate_nor2        -function nor2
     aalvo::gate gate_delay       -function delay
+
+    # ------------------------------------------------------------------------
+    # Conveyor amplifiers
+    # ------------------------------------------------------------------------
+
+    # The pairs and the Miller capacitor are the cells drawn above. A body
+    # tie lands at the lower edge of its strip, because the source strap lies
+    # just above it, and a gate lands at the upper edge of its pad and rises
+    # to clear the body's climb at the same x. A pair's ports land at the top
+    # of their trunks, clear of the pair's own via pads.
+    aalvo::device amp_source_tail -type nmos -width 2 -length 8  -fingers 2
+    aalvo::device amp_source_load -type pmos -width 2 -length 2  -fingers 2
+    aalvo::device amp_source_outp -type pmos -width 8 -length 2  -fingers 8
+    aalvo::device amp_source_outn -type nmos -width 4 -length 8  -fingers 4
+    aalvo::device amp_source_zero -type pmos -width 1 -length 10 -fingers 1
+    aalvo::assembly amp_source -instances {
+        pair  pair_nmos_abba
+        tail  amp_source_tail
+        ld    amp_source_load
+        ls    amp_source_load
+        outp  amp_source_outp
+        outn  amp_source_outn
+        zero  amp_source_zero
+        comp  mim_compensation
+    } -nets {
+        VDD   {{ld S down} {ld VDD down bottom} {ls S down} {ls VDD down bottom}
+               {outp S down} {outp VDD down bottom} {zero VDD down bottom}}
+        VSS   {{pair VSS up top} {tail S down} {tail VSS down bottom} {outn S down}
+               {outn VSS down bottom} {zero G up top}}
+        INP   {{pair G1 up top}}
+        INN   {{pair G2 up top}}
+        OUT   {{outp D down} {outn D down} {comp MINUS down}}
+        G     {{tail G up top} {outn G up top}}
+        TAIL  {{pair S up top} {tail D up}}
+        LOAD  {{pair D1 up top} {ld D up} {ld G up top} {ls G up top}}
+        STAGE {{pair D2 up top} {ls D up} {outp G up top} {zero S up}}
+        ZERO  {{zero D up} {comp PLUS up}}
+    } -pins {VDD VSS INP INN OUT G}
+
+    aalvo::device amp_sink_tail -type pmos -width 2   -length 2  -fingers 2
+    aalvo::device amp_sink_load -type nmos -width 2   -length 2  -fingers 2
+    aalvo::device amp_sink_outn -type nmos -width 8   -length 2  -fingers 8
+    aalvo::device amp_sink_outp -type pmos -width 4   -length 2  -fingers 4
+    aalvo::device amp_sink_zero -type nmos -width 0.5 -length 10 -fingers 1
+    aalvo::assembly amp_sink -instances {
+        pair  pair_pmos_abba
+        tail  amp_sink_tail
+        ld    amp_sink_load
+        ls    amp_sink_load
+        outn  amp_sink_outn
+        outp  amp_sink_outp
+        zero  amp_sink_zero
+        comp  mim_compensation
+    } -nets {
+        VDD   {{pair VDD up top} {tail S down} {tail VDD down bottom} {outp S down}
+               {outp VDD down bottom} {zero G up top}}
+        VSS   {{ld S down} {ld VSS down bottom} {ls S down} {ls VSS down bottom}
+               {outn S down} {outn VSS down bottom} {zero VSS down bottom}}
+        INP   {{pair G1 up top}}
+        INN   {{pair G2 up top}}
+        OUT   {{outn D down} {outp D down} {comp MINUS down}}
+        PB    {{tail G up top} {outp G up top}}
+        TAIL  {{pair S up top} {tail D up}}
+        LOAD  {{pair D1 up top} {ld D up} {ld G up top} {ls G up top}}
+        STAGE {{pair D2 up top} {ls D up} {outn G up top} {zero S up}}
+        ZERO  {{zero D up} {comp PLUS up}}
+    } -pins {VDD VSS INP INN OUT PB}
 } message]} {
     puts stderr "build.tcl: $message"
     exit 1

@@ -20,6 +20,8 @@
 .include ../cells/switch_steer.spice
 .include ../cells/park_source.spice
 .include ../cells/park_sink.spice
+.include ../cells/amp_source.spice
+.include ../cells/amp_sink.spice
 
 * ----------------------------------------------------------------------------
 * Logic gates
@@ -160,49 +162,6 @@ XKEEPR KP2  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
 XKEEPN PIN  G    KN1 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
 XKEEPM KN1  G    KN2 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
 XKEEPO KN2  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
-.ends
-
-* ----------------------------------------------------------------------------
-* Amplifiers
-* ----------------------------------------------------------------------------
-
-* Source half: NMOS input pair, PMOS mirror load, PMOS common-source output
-* with Miller compensation. OUT falls when INP rises above INN. The Miller
-* capacitor is a MIM of three 10 um plates, 0.45 pF in all: a MOS capacitor
-* left inversion at low codes and the loop then oscillated. A long PMOS in
-* triode, of the order of 100 kOhm, lies in series with it and moves the
-* capacitor's zero from the right half-plane, where it sat near the
-* unity-gain frequency, into the left. The output stage runs at 1.28 uA so
-* that the cascode gate slews to its full-scale voltage within settling.
-.subckt amp_source VDD VSS INP INN OUT G
-XPAIR  VSS TAIL INP INN LOAD STAGE pair_nmos_abba
-XTAIL  TAIL  G     VSS VSS sg13_hv_nmos w=2u  l=8u  ng=2
-XLD    LOAD  LOAD  VDD VDD sg13_hv_pmos w=2u  l=2u  ng=2
-XLS    STAGE LOAD  VDD VDD sg13_hv_pmos w=2u  l=2u  ng=2
-XOUTP  OUT   STAGE VDD VDD sg13_hv_pmos w=8u  l=2u  ng=8
-XOUTN  OUT   G     VSS VSS sg13_hv_nmos w=4u  l=8u  ng=4
-XZERO  ZERO  VSS   STAGE VDD sg13_hv_pmos w=1u l=10u ng=1
-XC1    ZERO  OUT cap_cmim w=10u l=10u
-XC2    ZERO  OUT cap_cmim w=10u l=10u
-XC3    ZERO  OUT cap_cmim w=10u l=10u
-
-.ends
-
-* Sink half: PMOS input pair, NMOS mirror load, NMOS common-source output
-* with Miller compensation through a long NMOS in triode, as in the
-* source half. OUT falls when INP rises above INN.
-.subckt amp_sink VDD VSS INP INN OUT PB
-XPAIR  VDD TAIL INP INN LOAD STAGE pair_pmos_abba
-XTAIL  TAIL  PB    VDD VDD sg13_hv_pmos w=2u  l=2u  ng=2
-XLD    LOAD  LOAD  VSS VSS sg13_hv_nmos w=2u  l=2u  ng=2
-XLS    STAGE LOAD  VSS VSS sg13_hv_nmos w=2u  l=2u  ng=2
-XOUTN  OUT   STAGE VSS VSS sg13_hv_nmos w=8u  l=2u  ng=8
-XOUTP  OUT   PB    VDD VDD sg13_hv_pmos w=4u  l=2u  ng=4
-XZERO  ZERO  VDD   STAGE VSS sg13_hv_nmos w=0.5u l=10u ng=1
-XC1    ZERO  OUT cap_cmim w=10u l=10u
-XC2    ZERO  OUT cap_cmim w=10u l=10u
-XC3    ZERO  OUT cap_cmim w=10u l=10u
-
 .ends
 
 * ----------------------------------------------------------------------------

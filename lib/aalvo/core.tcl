@@ -36,7 +36,19 @@ set aalvo::kits(ihp-sg13g2) {
     via                   200
     metal2_width          200
     metal2_space          210
+    metal3_width          200
+    metal3_space          210
+    metal4_width          200
+    metal4_space          210
+    metal5_width          200
+    metal5_space          210
+    metal_min_area        144000
     via_enclose           50
+    via4_to_mim           810
+    topvia1               620
+    topvia1_enclose       320
+    topmetal1_width       1640
+    topmetal1_space       1640
     tap_width             300
     tap_to_gate           430
     nwell_enclose_hv      620
