@@ -22,6 +22,7 @@
 .include ../cells/park_sink.spice
 .include ../cells/amp_source.spice
 .include ../cells/amp_sink.spice
+.include ../cells/bias.spice
 
 * ----------------------------------------------------------------------------
 * Logic gates
@@ -134,34 +135,6 @@ XPC    C0 C3 PC VDD VSS nand2
 XSHN   ENB SHORT SHORT_OFF_B VDD VSS nor2
 XIDLE  IDLE_A HG BUSY VDD VSS nand2
 XSS    SHORT_OFF_B BUSY SS VDD VSS nor2
-.ends
-
-* ----------------------------------------------------------------------------
-* Bias
-* ----------------------------------------------------------------------------
-
-* G is the DAC's mirror gate, set by IREF through the reference group. PB
-* biases the PMOS sources, CASD the DAC's cascodes. EN low pulls G to VSS
-* and PB to VDD, which turns every mirrored current off. Keep-alive currents
-* of about 30 nA in MXP and in the polarity mirror, each from three long
-* devices in series, hold both conveyor halves in regulation between
-* phases, where the parking switches carry their output current, so that
-* a phase starts without a slew.
-.subckt bias VDD VSS G ENB EN PB CASD XP PIN
-XGOFF  G    ENB  VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XPBOFF PB   EN   VDD VDD sg13_hv_pmos w=1.2u l=0.4u  ng=1
-XPBN   PB   G    VSS VSS sg13_hv_nmos w=1u   l=8u    ng=1
-XPBD   PB   PB   VDD VDD sg13_hv_pmos w=1u   l=2u    ng=1
-XCASP  CASD PB   VDD VDD sg13_hv_pmos w=1u   l=2u    ng=1
-XCASD  CASD CASD VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
-
-* Keep-alive currents
-XKEEPP XP   G    KP1 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
-XKEEPQ KP1  G    KP2 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
-XKEEPR KP2  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
-XKEEPN PIN  G    KN1 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
-XKEEPM KN1  G    KN2 VSS sg13_hv_nmos w=0.3u l=10u   ng=1
-XKEEPO KN2  G    VSS VSS sg13_hv_nmos w=0.3u l=10u   ng=1
 .ends
 
 * ----------------------------------------------------------------------------

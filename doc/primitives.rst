@@ -166,6 +166,32 @@ Option               Legal values                                    Default
 doc/switch_sizing.rst gives the sizes of the H-bridge, DAC and trim switches
 and their simulated voltage drops.
 
+Assemblies
+----------
+
+``aalvo::assembly`` places aalvo cells side by side in one row and wires
+named nets between their ports. Each port lands on a via stack and runs on
+its own Metal4 track to a Metal3 trunk of its net above or below the row. A
+port on TopMetal1, such as a MIM's PLUS, leaves the cell on TopMetal1 and
+drops to its trunk outside the row. A net with trunks on both sides is
+joined by a Metal4 riser at the left of the row. The placed cells must hold
+no Metal4, and tracks of two nets that would come closer than the Metal4
+spacing are refused.
+
+===============  ==============================================  ========
+Option           Legal values                                    Default
+===============  ==============================================  ========
+``-instances``   pairs of instance name and aalvo cell           required
+``-nets``        pairs of net name and members, each member      required
+                 {instance port up|down ?centre|top|bottom?}
+``-pins``        nets that become ports of the cell              none
+``-gap``         1 to 100 between cell outlines                  2
+===============  ==============================================  ========
+
+The landing picks the point of the port where the via stack sits. A body
+tie of ``aalvo::device`` lands at its bottom, because the source strap lies
+just above it, and its gate at its top.
+
 
 Signed-off cells
 ================

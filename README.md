@@ -38,12 +38,13 @@ The generators are listed in the table below. Widths are totals over the fingers
 | `aalvo::matched_pair` | two devices interleaved ABBA or in a cross-quad, with dummies, equal wiring for both halves and an optional guard ring | `-type`, `-width`, `-length`, `-units`, `-fingers`, `-pattern`, `-ring` |
 | `aalvo::capacitor` | a MIM capacitor (cap_cmim) of equal plates in parallel in full rows, top plates PLUS on TopMetal1, shared bottom plate MINUS on Metal5 | `-width`, `-length`, `-units`, `-columns` |
 | `aalvo::gate` | a static CMOS inverter, NAND2, NAND3, NOR2 or delay stage in one NMOS row and one PMOS row, with VSS and VDD rails at fixed heights so that gates abut into a row | `-function`, `-nmos_width`, `-pmos_width`, `-length`, `-pmos_length`; for the delay stage `-stage_width`, `-stage_pmos_width`, `-stage_length`, `-stage_pmos_length`, `-load_width`, `-load_length` |
+| `aalvo::assembly` | a row of aalvo cells wired by named nets, each port on its own Metal4 track to a Metal3 trunk of its net above or below the row | `-instances`, `-nets`, `-pins`, `-gap` |
 
 cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-written schematics.
 
 ## 3 Channel
 
-channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer and the parking switches park_source and park_sink, and adds the channel's own blocks not drawn yet, which are the bias, the two conveyor amplifiers with their MIM compensation and the control logic with its delay chains. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. The channel's layout is not drawn yet, so `signoff run signoff/stim_channel.toml` holds every row of the specification to the schematic, and each row stays on the pending list.
+channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer, the parking switches park_source and park_sink, the bias and the two conveyor amplifiers amp_source and amp_sink with their MIM compensation, and adds the channel's own blocks not drawn yet, which are the control logic with its delay chains. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. The channel's layout is not drawn yet, so `signoff run signoff/stim_channel.toml` holds every row of the specification to the schematic, and each row stays on the pending list.
 
 The benches in benches/ print the figures that the rows name. Every channel bench includes benches/hookup.spice, which instantiates the channel with its supply, reference, codes, trims and electrode and sets the edge timing, and most include benches/pulse_train.spice, the standard pulse. They start from the idle channel's operating point with SHORT high.
 
