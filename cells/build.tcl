@@ -119,7 +119,119 @@ if {[catch {
     aalvo::gate gate_delay       -function delay
 
     # ------------------------------------------------------------------------
-    # Channel blocks
+    # Conveyor amplifiers
+    # ------------------------------------------------------------------------
+
+    # The pairs and the Miller capacitor are the cells drawn above. A body
+    # tie lands at the lower edge of its strip, because the source strap lies
+    # just above it, and a gate lands at the upper edge of its pad and rises
+    # to clear the body's climb at the same x. A pair's ports land at the top
+    # of their trunks, clear of the pair's own via pads.
+    aalvo::device amp_source_tail -type nmos -width 2 -length 8  -fingers 2
+    aalvo::device amp_source_load -type pmos -width 2 -length 2  -fingers 2
+    aalvo::device amp_source_outp -type pmos -width 8 -length 2  -fingers 8
+    aalvo::device amp_source_outn -type nmos -width 4 -length 8  -fingers 4
+    aalvo::device amp_source_zero -type pmos -width 1 -length 10 -fingers 1
+    aalvo::assembly amp_source -instances {
+        pair  pair_nmos_abba
+        tail  amp_source_tail
+        ld    amp_source_load
+        ls    amp_source_load
+        outp  amp_source_outp
+        outn  amp_source_outn
+        zero  amp_source_zero
+        comp  mim_compensation
+    } -nets {
+        VDD   {{ld S down} {ld VDD down bottom} {ls S down} {ls VDD down bottom}
+               {outp S down} {outp VDD down bottom} {zero VDD down bottom}}
+        VSS   {{pair VSS up top} {tail S down} {tail VSS down bottom} {outn S down}
+               {outn VSS down bottom} {zero G up top}}
+        INP   {{pair G1 up top}}
+        INN   {{pair G2 up top}}
+        OUT   {{outp D down} {outn D down} {comp MINUS down}}
+        G     {{tail G up top} {outn G up top}}
+        TAIL  {{pair S up top} {tail D up}}
+        LOAD  {{pair D1 up top} {ld D up} {ld G up top} {ls G up top}}
+        STAGE {{pair D2 up top} {ls D up} {outp G up top} {zero S up}}
+        ZERO  {{zero D up} {comp PLUS up}}
+    } -pins {VDD VSS INP INN OUT G}
+
+    aalvo::device amp_sink_tail -type pmos -width 2   -length 2  -fingers 2
+    aalvo::device amp_sink_load -type nmos -width 2   -length 2  -fingers 2
+    aalvo::device amp_sink_outn -type nmos -width 8   -length 2  -fingers 8
+    aalvo::device amp_sink_outp -type pmos -width 4   -length 2  -fingers 4
+    aalvo::device amp_sink_zero -type nmos -width 0.5 -length 10 -fingers 1
+    aalvo::assembly amp_sink -instances {
+        pair  pair_pmos_abba
+        tail  amp_sink_tail
+        ld    amp_sink_load
+        ls    amp_sink_load
+        outn  amp_sink_outn
+        outp  amp_sink_outp
+        zero  amp_sink_zero
+        comp  mim_compensation
+    } -nets {
+        VDD   {{pair VDD up top} {tail S down} {tail VDD down bottom} {outp S down}
+               {outp VDD down bottom} {zero G up top}}
+        VSS   {{ld S down} {ld VSS down bottom} {ls S down} {ls VSS down bottom}
+               {outn S down} {outn VSS down bottom} {zero VSS down bottom}}
+        INP   {{pair G1 up top}}
+        INN   {{pair G2 up top}}
+        OUT   {{outn D down} {outp D down} {comp MINUS down}}
+        PB    {{tail G up top} {outp G up top}}
+        TAIL  {{pair S up top} {tail D up}}
+        LOAD  {{pair D1 up top} {ld D up} {ld G up top} {ls G up top}}
+        STAGE {{pair D2 up top} {ls D up} {outn G up top} {zero S up}}
+        ZERO  {{zero D up} {comp PLUS up}}
+    } -pins {VDD VSS INP INN OUT PB}
+
+    # ------------------------------------------------------------------------
+    # Bias
+    # ------------------------------------------------------------------------
+
+    # Both PMOS of 1/2 share a cell, as do the seven long NMOS.
+    aalvo::device bias_goff  -type nmos -width 0.6 -length 0.45 -fingers 1
+    aalvo::device bias_pboff -type pmos -width 1.2 -length 0.4  -fingers 1
+    aalvo::device bias_pbn   -type nmos -width 1   -length 8    -fingers 1
+    aalvo::device bias_pmos  -type pmos -width 1   -length 2    -fingers 1
+    aalvo::device bias_long  -type nmos -width 0.3 -length 10   -fingers 1
+    aalvo::assembly bias -instances {
+        goff   bias_goff
+        pboff  bias_pboff
+        pbn    bias_pbn
+        pbd    bias_pmos
+        casp   bias_pmos
+        casd   bias_long
+        keepp  bias_long
+        keepq  bias_long
+        keepr  bias_long
+        keepn  bias_long
+        keepm  bias_long
+        keepo  bias_long
+    } -nets {
+        VSS  {{goff S down} {goff VSS down bottom} {pbn S down} {pbn VSS down bottom}
+              {casd S down} {casd VSS down bottom} {keepp VSS down bottom}
+              {keepq VSS down bottom} {keepr S down} {keepr VSS down bottom}
+              {keepn VSS down bottom} {keepm VSS down bottom} {keepo S down}
+              {keepo VSS down bottom}}
+        VDD  {{pboff S down} {pboff VDD down bottom} {pbd S down} {pbd VDD down bottom}
+              {casp S down} {casp VDD down bottom}}
+        G    {{goff D up} {pbn G up top} {keepp G up top} {keepq G up top}
+              {keepr G up top} {keepn G up top} {keepm G up top} {keepo G up top}}
+        ENB  {{goff G up top}}
+        EN   {{pboff G up top}}
+        PB   {{pboff D up} {pbn D up} {pbd D up} {pbd G up top} {casp G up top}}
+        CASD {{casp D up} {casd D up} {casd G up top}}
+        XP   {{keepp D up}}
+        KP1  {{keepp S up} {keepq D up}}
+        KP2  {{keepq S up} {keepr D up}}
+        PIN  {{keepn D up}}
+        KN1  {{keepn S up} {keepm D up}}
+        KN2  {{keepm S up} {keepo D up}}
+    } -pins {VDD VSS G ENB EN PB CASD XP PIN}
+
+    # ------------------------------------------------------------------------
+    # Control
     # ------------------------------------------------------------------------
 
     # The switch sequencing, wired from its schematic in four rows
