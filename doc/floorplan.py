@@ -41,19 +41,6 @@ RINGED = {"source_mirror", "sink_mirror", "polarity_mirror"}
 CHANNEL = 12.0
 GAP     = 5.0
 
-# Cells not drawn yet, as width and height in um. Each is its parts' drawn
-# area times 1.5 for wiring inside the cell: amplifier, pair 167 um2, MIM
-# 395 um2 and six devices about 300 um2; bias, twelve devices, seven of
-# them 8 or 10 um long, about 600 um2; control, 26 gates and six delay
-# stages 381 um long at the gate height of 11.55 um, folded into four rows
-# with 5 um between rows.
-ESTIMATES = {
-    "amp_source": (40.0, 32.0),
-    "amp_sink":   (40.0, 32.0),
-    "bias":       (30.0, 30.0),
-    "control":    (96.0, 61.2),
-}
-
 SPECIFICATION_AREA = 43000.0
 
 gds_folder = globals().get("gds", "")
@@ -105,24 +92,19 @@ def cells_of(part):
 CELLS = cells_of(PLAN)
 for name in CELLS:
     path = os.path.join(gds_folder, f"{name}.gds")
-    if os.path.isfile(path):
-        layout = pya.Layout()
-        layout.read(path)
-        box = layout.top_cell().dbbox()
-        width, height, drawn = box.width(), box.height(), True
-        area = figures.get(f"{name}.area_um2")
-        if area is None:
-            fail(f"{report} gives no area for {name}, which is drawn in {path}")
-    elif name in ESTIMATES:
-        width, height = ESTIMATES[name]
-        drawn = False
-        area = width * height
-    else:
-        fail(f"no layout {path} and no estimate for {name}")
+    if not os.path.isfile(path):
+        fail(f"no layout {path}")
+    layout = pya.Layout()
+    layout.read(path)
+    box = layout.top_cell().dbbox()
+    width, height = box.width(), box.height()
+    area = figures.get(f"{name}.area_um2")
+    if area is None:
+        fail(f"{report} gives no area for {name}")
     if name in RINGED:
         width += 2 * margin
         height += 2 * margin
-    outlines[name] = {"width": width, "height": height, "drawn": drawn, "area": area}
+    outlines[name] = {"width": width, "height": height, "area": area}
 
 # ----------------------------------------------------------------------------
 # Positions
@@ -184,13 +166,11 @@ lines = [
     "     - Cell",
     "     - Outline (um)",
     "     - Area (um2)",
-    "     - Source",
+    "     - Note",
 ]
 for name in CELLS:
     outline = outlines[name]
-    source = "sign-off report" if outline["drawn"] else "estimate, not drawn"
-    if name in RINGED:
-        source += ", single ring added"
+    source = "single ring added" if name in RINGED else ""
     lines += [
         f"   * - {marks[name] if marks[name] != name else ''}",
         f"     - {name}",
@@ -216,8 +196,7 @@ with open(table, "w") as handle:
 sketch = pya.Layout()
 sketch.dbu = 0.001
 cell = sketch.create_cell("floorplan")
-drawn_layer    = sketch.layer(1, 0)
-estimate_layer = sketch.layer(2, 0)
+cell_layer    = sketch.layer(1, 0)
 text_layer     = sketch.layer(3, 0)
 frame_layer    = sketch.layer(4, 0)
 pin_layer      = sketch.layer(5, 0)
@@ -229,8 +208,7 @@ def box(x1, y1, x2, y2):
 
 for name, (x, y) in places.items():
     outline = outlines[name]
-    layer = drawn_layer if outline["drawn"] else estimate_layer
-    cell.shapes(layer).insert(box(x, y, x + outline["width"], y + outline["height"]))
+    cell.shapes(cell_layer).insert(box(x, y, x + outline["width"], y + outline["height"]))
     label = pya.DText(marks[name], pya.DTrans(x + outline["width"] / 2, y + outline["height"] / 2))
     label.halign = pya.Text.HAlignCenter
     label.valign = pya.Text.VAlignCenter
@@ -251,8 +229,7 @@ view.show_layout(sketch, False)
 view.max_hier()
 view.clear_layers()
 for source, colour, dither, name in [
-    ("1/0@1", 0x2060c0, 9, "drawn cells"),
-    ("2/0@1", 0xc06020, 5, "estimates"),
+    ("1/0@1", 0x2060c0, 9, "cells"),
     ("4/0@1", 0x000000, 1, "channel outline"),
     ("5/0@1", 0x000000, 0, "pins"),
     ("3/0@1", 0x000000, 1, "names"),
@@ -288,5 +265,5 @@ view.save_image_with_options(png, *pixels, 1, 1, 0, target, False)
 if not os.path.isfile(png) or os.path.getsize(png) == 0:
     fail(f"{png} was not written")
 
-print(f"floorplan.py: channel {channel_width:.1f} x {channel_height:.1f} um, {channel_area:.0f} um2; "
-      f"{sum(1 for outline in outlines.values() if not outline['drawn'])} cells estimated; {png}, {table}")
+print(f"floorplan.py: channel {channel_width:.1f} x {channel_height:.1f} um, {channel_area:.0f} um2, "
+      f"cells {sum(outline['area'] for outline in outlines.values()):.0f} um2; {png}, {table}")

@@ -14,11 +14,12 @@ set work    [file join $root build tests floorplan [pid]]
 # Fixture
 # ----------------------------------------------------------------------------
 
-# Every drawn cell is a 10 um square, the ring pair grows a side by 1 um,
-# and the amplifiers, bias and control are left to the script's estimates.
+# Every cell is a 10 um square of 100 um2, and the ring pair grows a side
+# by 1 um.
 set drawn {
     source_mirror hbridge_gate sink_mirror dac_array switch_dac switch_steer
-    polarity_mirror hbridge_pmos hbridge_nmos park_source park_sink switch_trim
+    polarity_mirror hbridge_pmos hbridge_nmos park_source park_sink amp_source
+    amp_sink bias switch_trim control
 }
 
 proc write {path text} {
@@ -68,19 +69,19 @@ test floorplan-1.0 {klayout is on the path} -body {
 # switch_steer and the ringed polarity mirror, 10 + 5 + 10 + 5 + 12 = 42
 # wide, 10 + 5 + 12 = 27 high) and the switch column (25 by 25), so
 # 12 + 12 + 42 + 12 + 25 = 103 wide and 27 high. The third is the two
-# amplifiers (40 wide, 32 + 5 + 32 = 69 high), bias over switch_trim (30
-# wide) and control (96), so 40 + 12 + 30 + 12 + 96 = 190 wide. The channel
-# is 190 by 12 + 12 + 27 + 12 + 69 = 132.
+# amplifiers over each other, bias over switch_trim and control, each 10
+# wide and the columns 25 high. The channel is 103 by
+# 12 + 12 + 27 + 12 + 25 = 88, and the 16 cells hold 1600 um2.
 test floorplan-2.0 {the channel's size matches the hand sum} -body {
     plan [file join $work good]
-} -match glob -result {0 {floorplan.py: channel 190.0 x 132.0 um, 25080 um2; 4 cells estimated; *}}
+} -match glob -result {0 {floorplan.py: channel 103.0 x 88.0 um, 9064 um2, cells 1600 um2; *}}
 
-test floorplan-2.1 {the table names the estimated cells and the channel} -body {
+test floorplan-2.1 {the table gives the ringed cells and the channel} -body {
     set channel [open [file join $work good plan.rst]]
     set text [read $channel]
     close $channel
-    list [regexp -all {estimate, not drawn} $text] [regexp {channel\n     - 190.0 x 132.0\n     - 25080} $text]
-} -result {4 1}
+    list [regexp -all {single ring added} $text] [regexp {channel\n     - 103.0 x 88.0\n     - 9064} $text]
+} -result {3 1}
 
 test floorplan-2.2 {the picture is written} -body {
     expr {[file size [file join $work good plan.png]] > 1000}
@@ -100,18 +101,18 @@ test floorplan-3.2 {a drawn cell without an area in the report fails} -setup {
     write [file join $work good short.json] "{\"figures\": {\"source_mirror.area_um2\": 100.0}}"
 } -body {
     plan [file join $work good] [file join $work good short.json]
-} -match glob -result {1 {floorplan.py: * gives no area for hbridge_gate, *}}
+} -match glob -result {1 {floorplan.py: * gives no area for hbridge_gate}}
 
 test floorplan-3.3 {a missing layout folder fails} -body {
     plan [file join $work nowhere]
 } -match glob -result {1 {floorplan.py: no folder *}}
 
-test floorplan-3.4 {a drawn cell whose layout is missing fails} -setup {
+test floorplan-3.4 {a cell whose layout is missing fails} -setup {
     fixture [file join $work partial]
     file delete [file join $work partial gds park_sink.gds]
 } -body {
     plan [file join $work partial]
-} -match glob -result {1 {floorplan.py: no layout * and no estimate for park_sink}}
+} -match glob -result {1 {floorplan.py: no layout */park_sink.gds}}
 
 test floorplan-3.5 {a single ring no larger than its core fails} -setup {
     fixture [file join $work flat] 6 6
