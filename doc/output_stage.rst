@@ -413,3 +413,45 @@ Of the five corners' twenty transients with six-times drivers, three were run ag
 With wider drivers the largest excursion moved to the internal node of the NMOS stack of each phase decode (a NAND3 of the phase input, the other phase's inverted input and EN), at 0.335 V below VSS.
 That node lay between the device of the decode's own phase input at the top, off while its phase is off, and the device of the other phase's inverted input in the middle, whose falling edge at the other phase's start coupled the node down while it was cut off at both ends.
 A stand-alone deck of the two decodes at ff_cold_high gave the node 0.344 V below VSS in that order, 0.41 V above VDD with EN at the top, and at most 16 mV past a rail with the other phase's inverted input at the top and the phase's own input in the middle, which is the order now drawn.
+
+8 Extracted amplifier
+---------------------
+
+The source loop was run again at tt with the cells amp_source and source_mirror as extracted by ``signoff run signoff/primitives.toml --only pex`` on commit cdffba1, each netlist in place of its cell's schematic in a copy of the channel, and with both together.
+The commands are those of section 2, run on a copy of benches/loop_gain.sp beside copies of channel/ and cells/ in which build/signoff/primitives/netlists/amp_source.spice and source_mirror.spice replace the schematics.
+Table 7 gives the margin in degrees and the unity-gain frequency in MHz.
+
+.. list-table:: Table 7. Source loop at tt, schematic against extracted cells
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Cells
+     - Code 1, 1 kOhm
+     - Code 15, 1 kOhm
+     - Code 8, 25 kOhm
+     - Parked
+   * - schematic
+     - 120.9, 2.69
+     - 123.6, 2.97
+     - 122.9, 2.89
+     - 103.6, 2.21
+   * - amp_source extracted
+     - 106.4, 2.54
+     - 108.0, 2.77
+     - 107.6, 2.71
+     - 91.2, 2.13
+   * - source_mirror extracted
+     - 112.3, 2.21
+     - 120.0, 2.82
+     - 117.9, 2.68
+     - 87.8, 1.51
+   * - both extracted
+     - 100.2, 2.15
+     - 105.1, 2.67
+     - 103.7, 2.55
+     - 79.4, 1.48
+
+The amplifier's wiring adds 47 fF to its mirror node LOAD and 44 fF to STAGE, and the mirror pole at LOAD, with about 5 uS from the 2/2 load device at 0.32 uA, moves to about 10 MHz, which takes some 15 degrees at the crossing.
+The mirror's wiring adds 334 fF to the gate node G of MXP and MOP and 445 fF to XMOP, which lowers the crossing at code 1 and parked, where the DAC current alone charges G.
+With both cells extracted the lowest margin is 79.4 degrees, parked, against the 45 degrees asked for.
+The sink loop and the other corners have not been run with extracted cells.
