@@ -6,6 +6,7 @@
 # every error is caught here and turned into a non-zero exit.
 if {[catch {
     set root [file dirname [file dirname [file normalize [info script]]]]
+    cd $root
     lappend auto_path [file join $root lib]
     package require aalvo
     aalvo::kit $env(PDK)
@@ -235,7 +236,7 @@ if {[catch {
     # ------------------------------------------------------------------------
 
     # The switch sequencing, wired from its schematic in four rows
-    aalvo::logic_block control -schematic [file join $root cells control.spice] -rows 4
+    aalvo::logic_block control -schematic cells/control.spice -rows 4
 } message]} {
     puts stderr "build.tcl: $message"
     exit 1

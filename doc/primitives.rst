@@ -19,7 +19,8 @@ The library
 Aalvo is a Magic Tcl library of parameterised layout primitives for the IHP
 SG13G2 3.3 V thick-oxide devices sg13_hv_nmos and sg13_hv_pmos. Its
 generators draw device rows, guard rings, common-centroid mirror arrays,
-matched pairs and switch arrays with their drivers. The cells of section 4 are clean in DRC and LVS and extracted
+matched pairs, switch arrays with their drivers, MIM capacitors, logic
+gates, rows of placed cells and logic blocks of gates. The cells of section 4 are clean in DRC and LVS and extracted
 in the sign-off run named there, and the benches of that run hold the cells
 that they measure to the specification rows of section 5.
 
@@ -49,7 +50,7 @@ written.
 Generators
 ==========
 
-The five generators and their options follow. Widths are totals over the
+The generators and their options follow. Widths are totals over the
 fingers, as LVS compares them. Lengths and finger widths lie on the
 0.005 µm grid, and every length and width is in µm.
 
@@ -191,6 +192,31 @@ Option           Legal values                                    Default
 The landing picks the point of the port where the via stack sits. A body
 tie of ``aalvo::device`` lands at its bottom, because the source strap lies
 just above it, and its gate at its top.
+
+Logic blocks
+------------
+
+``aalvo::logic_block`` draws the subcircuit of the cell's own name from a
+SPICE file whose instances are all aalvo gates, so the layout is wired from
+the same netlist that the channel simulates. The gates abut in rows of about
+equal width, in the netlist's order, and share their rails. Each gate port
+drops on Metal2 to a Metal3 track of its net in a channel above its row. A
+net in more than one row, and every pin, also has a Metal2 feed to the right
+of the rows that joins its tracks, and the rows' rails run left to a Metal2
+strap of VDD and one of VSS. A gate's pin order comes from its schematic,
+NAME.spice, in the library folder.
+
+===============  ==============================================  ==============
+Option           Legal values                                    Default
+===============  ==============================================  ==============
+``-schematic``   SPICE file holding the subcircuit                required
+``-library``     folder of the gates' schematics                  the schematic's
+``-rows``        1 to 20, and at most one a gate                 1
+===============  ==============================================  ==============
+
+Every gate of the subcircuit must have been drawn by ``aalvo::gate`` in the
+same session, every pin must reach a gate, and a net that is no pin must
+reach two gate pins or more.
 
 
 Signed-off cells

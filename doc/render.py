@@ -81,13 +81,13 @@ if top.bbox().empty():
     fail(f"{gds}: cell {top.name} is empty")
 
 # Port labels come off their layers so that they can be drawn larger and
-# moved apart. The layout is never written back.
+# moved apart. The layout is never written back. Only the top cell's labels
+# are its ports; a placed gate's or device's own labels are not.
 ports = {}
 for index in layout.layer_indexes():
-    for found in top.begin_shapes_rec(index).each():
-        if found.shape().is_text():
-            where = found.trans() * found.shape().text.trans.disp
-            ports.setdefault((found.shape().text_string, where.x, where.y), where)
+    for shape in top.shapes(index).each(pya.Shapes.STexts):
+        where = shape.text.trans.disp
+        ports.setdefault((shape.text_string, where.x, where.y), where)
 for cell in layout.each_cell():
     for index in layout.layer_indexes():
         for shape in list(cell.shapes(index).each(pya.Shapes.STexts)):

@@ -115,7 +115,12 @@ def load_generators(folder):
         for found in re.finditer(r"^proc aalvo::(\w+) \{name args\} \{", text, re.M):
             body = text[found.end():]
             end = body.find("\n}")
+            # The option rows stand in the parse_options call or in a
+            # specification variable set ahead of it
             block = re.search(r"parse_options \$command \{(.*?)\n\s*\} \$args\]", body, re.S)
+            if not block or (end >= 0 and block.start() > end):
+                block = re.search(r"set specification \{(.*?)\n\s*\}\n\s*set options "
+                                  r"\[parse_options \$command \$specification \$args\]", body, re.S)
             if not block or (end >= 0 and block.start() > end):
                 raise Failure(f"{name}: cannot read the options of aalvo::{found.group(1)}")
             options = {}
@@ -158,6 +163,33 @@ def tcl_words(command):
     return words
 
 
+# Commands of a script with their first line numbers. A command runs on
+# past a backslash at the end of a line, and a generator call also past a
+# line break inside its braces.
+def script_commands(text):
+    commands = []
+    current = []
+    start = 1
+    depth = 0
+    call = False
+    for number, line in enumerate(text.split("\n"), 1):
+        if not current:
+            start = number
+            call = line.strip().startswith("aalvo::")
+        current.append(line)
+        if call:
+            depth += line.count("{") - line.count("}")
+        if line.endswith("\\") or depth > 0:
+            continue
+        command = " ".join(part.rstrip("\\").strip() for part in current)
+        commands.append((start, command.strip()))
+        current = []
+        depth = 0
+    if current:
+        commands.append((start, " ".join(part.rstrip("\\").strip() for part in current).strip()))
+    return commands
+
+
 def load_calls(root, scripts, generators):
     calls = {}
     pattern = re.compile(r"aalvo::(" + "|".join(map(re.escape, generators)) + r")\b")
@@ -167,11 +199,7 @@ def load_calls(root, scripts, generators):
                 text = file.read()
         except OSError as error:
             raise Failure(f"cannot read the build script {script}: {error}")
-        number = 0
-        for command in re.split(r"(?<!\\)\n", text):
-            start = number + 1
-            number += command.count("\n") + 1
-            command = re.sub(r"\\\n\s*", " ", command).strip()
+        for start, command in script_commands(text):
             if not pattern.match(command):
                 continue
             try:

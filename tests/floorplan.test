@@ -63,24 +63,23 @@ test floorplan-1.0 {klayout is on the path} -body {
     expr {[auto_execok klayout] ne ""}
 } -result 1
 
-# By hand: the first row is the ringed source mirror (12) and hbridge_gate
-# (10) with a 12 um channel, 34 wide and 12 high. The second is the ringed
-# sink mirror (12), the DAC column (the 10 um DAC over switch_dac,
-# switch_steer and the ringed polarity mirror, 10 + 5 + 10 + 5 + 12 = 42
-# wide, 10 + 5 + 12 = 27 high) and the switch column (25 by 25), so
-# 12 + 12 + 42 + 12 + 25 = 103 wide and 27 high. The third is the two
-# amplifiers over each other, bias over switch_trim and control, each 10
-# wide and the columns 25 high. The channel is 103 by
-# 12 + 12 + 27 + 12 + 25 = 88, and the 16 cells hold 1600 um2.
+# By hand: the left column holds the ringed source mirror (12 high), the
+# two amplifiers and the bias (10 each), the ringed sink mirror beside the
+# DAC (12 + 5 + 10 = 27 wide, 12 high) and the four small switches and the
+# ringed polarity mirror (10 + 5 + 10 + 5 + 12 + 5 + 10 = 57 wide, 12 high),
+# so 57 wide and 12 + 10 + 10 + 10 + 12 + 12 + 5 x 12 = 126 high. The right
+# column holds hbridge_gate, the four edge switches side by side (55 wide)
+# and the control, so 55 wide. The channel is 57 + 12 + 55 = 124 by 126,
+# and the 16 cells hold 1600 um2.
 test floorplan-2.0 {the channel's size matches the hand sum} -body {
     plan [file join $work good]
-} -match glob -result {0 {floorplan.py: channel 103.0 x 88.0 um, 9064 um2, cells 1600 um2; *}}
+} -match glob -result {0 {floorplan.py: channel 124.0 x 126.0 um, 15624 um2, cells 1600 um2; *}}
 
 test floorplan-2.1 {the table gives the ringed cells and the channel} -body {
     set channel [open [file join $work good plan.rst]]
     set text [read $channel]
     close $channel
-    list [regexp -all {single ring added} $text] [regexp {channel\n     - 103.0 x 88.0\n     - 9064} $text]
+    list [regexp -all {single ring added} $text] [regexp {channel\n     - 124.0 x 126.0\n     - 15624} $text]
 } -result {3 1}
 
 test floorplan-2.2 {the picture is written} -body {
@@ -101,7 +100,7 @@ test floorplan-3.2 {a drawn cell without an area in the report fails} -setup {
     write [file join $work good short.json] "{\"figures\": {\"source_mirror.area_um2\": 100.0}}"
 } -body {
     plan [file join $work good] [file join $work good short.json]
-} -match glob -result {1 {floorplan.py: * gives no area for hbridge_gate}}
+} -match glob -result {1 {floorplan.py: * gives no area for amp_source}}
 
 test floorplan-3.3 {a missing layout folder fails} -body {
     plan [file join $work nowhere]

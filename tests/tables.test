@@ -62,12 +62,13 @@ write [file join $work lib aalvo generators.tcl] {proc aalvo::device {name args}
 
 proc aalvo::guard_ring {name args} {
     set command aalvo::guard_ring
-    set options [parse_options $command {
+    set specification {
         {type   choice:ptap|ntap -}
         {around text             {}}
         {width  length           0.42}
         {rings  count            1}
-    } $args]
+    }
+    set options [parse_options $command $specification $args]
 }
 }
 write [file join $work cells build.tcl] {if {[catch {
@@ -84,6 +85,18 @@ write [file join $work cells build.tcl] {if {[catch {
     exit 1
 }
 }
+write [file join $work cells braced.tcl] {aalvo::device unit_n -type nmos -width 2 -length 0.45 -fingers 2
+aalvo::device unit_p -type pmos -width 4 \
+    -length 1
+aalvo::guard_ring ring_n -type ptap -around {
+    unit_n
+} -rings 2
+}
+write [file join $work cells open_brace.tcl] "aalvo::device unit_n -type nmos -width 2 -length 0.45 -fingers 2
+aalvo::device unit_p -type pmos -width 4 -length 1
+aalvo::guard_ring ring_n -type ptap -around \{
+    unit_n
+"
 write [file join $work cells substituted.tcl] {aalvo::device unit_n -type nmos -width $width -length 0.45
 aalvo::device unit_p -type pmos -width 4 -length 1
 aalvo::guard_ring ring_n -type ptap -around unit_n
@@ -264,6 +277,15 @@ test tables-4.1 {a listed cell without a generator line fails} -body {
 test tables-4.2 {an option that the generator does not take fails} -body {
     tables good cells --build cells/unknown_option.tcl
 } -result {1 {tables.py: cells/unknown_option.tcl:2: cannot read the generator line 'aalvo::device unit_p -type pmos -width 4 -length 1 -rows 2': aalvo::device has no option -rows}}
+
+test tables-4.4 {a generator call whose braces span lines is read as one} -body {
+    lassign [tables good cells --build cells/braced.tcl] code output
+    list $code [llength [lsearch -all -glob [split $output \n] "ring_n *guard_ring*unit_n*-rings 2*"]]
+} -result {0 1}
+
+test tables-4.5 {a generator call whose brace never closes fails} -body {
+    tables good cells --build cells/open_brace.tcl
+} -result [list 1 "tables.py: cells/open_brace.tcl:3: cannot read the generator line 'aalvo::guard_ring ring_n -type ptap -around \{ unit_n': unbalanced braces"]
 
 test tables-4.3 {a missing build script fails} -body {
     tables good cells --build cells/none.tcl

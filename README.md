@@ -39,6 +39,7 @@ The generators are listed in the table below. Widths are totals over the fingers
 | `aalvo::capacitor` | a MIM capacitor (cap_cmim) of equal plates in parallel in full rows, top plates PLUS on TopMetal1, shared bottom plate MINUS on Metal5 | `-width`, `-length`, `-units`, `-columns` |
 | `aalvo::gate` | a static CMOS inverter, NAND2, NAND3, NOR2 or delay stage in one NMOS row and one PMOS row, with VSS and VDD rails at fixed heights so that gates abut into a row | `-function`, `-nmos_width`, `-pmos_width`, `-length`, `-pmos_length`; for the delay stage `-stage_width`, `-stage_pmos_width`, `-stage_length`, `-stage_pmos_length`, `-load_width`, `-load_length` |
 | `aalvo::assembly` | a row of aalvo cells wired by named nets, each port on its own Metal4 track to a Metal3 trunk of its net above or below the row | `-instances`, `-nets`, `-pins`, `-gap` |
+| `aalvo::logic_block` | the gates of a SPICE subcircuit in abutted rows, wired from the netlist on Metal2 drops and Metal3 tracks, with pins on Metal2 feeds | `-schematic`, `-library`, `-rows` |
 
 cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-written schematics.
 
