@@ -13,8 +13,8 @@ The note Output stage between and within phases gives the present design of the 
 1 Present figures
 -----------------
 
-Table 1 gives the worst figure of every row over the five corners, or over the 40 Monte Carlo samples for the rows that name them, from ``signoff run signoff/stim_channel.toml`` on commit fa73ac1.
-Every row but rail_excursion is met on the schematic, and each stays pending because the layout is not drawn; rail_excursion is missed at the gate nets of the H-bridge switches, as the output stage note explains.
+Table 1 gives the worst figure of every row over the five corners, or over the 40 Monte Carlo samples for the rows that name them, from ``signoff run signoff/stim_channel.toml`` in the clean-clone run of .ci/run on commit cdffba1.
+Every row is met on the schematic, and each stays pending because the channel layout is not drawn.
 The last four rows are stretch rows.
 
 .. list-table:: Table 1. Rows of the specification on the schematic
@@ -29,79 +29,79 @@ The last four rows are stretch rows.
      - State
    * - fullscale_source
      - at least 91.2, at most 100.8
-     - 96.4
+     - 96.3998
      - uA
      - ff_cold_high
      - met
    * - fullscale_sink
      - at least 91.2, at most 100.8
-     - 97.424
+     - 97.4244
      - uA
      - ff_cold_high
      - met
    * - dnl
      - at most 0.5
-     - 0.0121
+     - 0.01195
      - LSB
      - ff_cold_high
      - met
    * - dnl_mc
      - at most 0.5
-     - 0.11103
+     - 0.11107
      - LSB
      - tt sample 22
      - met
    * - inl
      - at most 0.5
-     - 0.02713
+     - 0.02703
      - LSB
      - ff_cold_high
      - met
    * - inl_mc
      - at most 0.5
-     - 0.10064
+     - 0.10047
      - LSB
      - tt sample 3
      - met
    * - mismatch
      - at most 2
-     - 0.2095
+     - 0.2093
      - %
      - ff_cold_high
      - met
    * - mismatch_mc
      - at most 2
-     - 0.3615
+     - 0.361
      - %
      - tt sample 10
      - met
    * - trim_down
      - at least 8
-     - 9.9984
+     - 9.9992
      - %
-     - ss_hot_low
+     - fs
      - met
    * - trim_up
      - at least 8
-     - 9.3741
+     - 9.3733
      - %
      - ss_hot_low
      - met
    * - compliance_code8
      - at most 5
-     - 0.4021
+     - 0.402102
      - %
      - ff_cold_high
      - met
    * - supply_fullscale
      - at most 250
-     - 124.35
+     - 124.348
      - uA
      - ff_cold_high
      - met
    * - supply_idle
      - at most 10
-     - 7.8303
+     - 7.83068
      - uA
      - ss_hot_low
      - met
@@ -113,22 +113,22 @@ The last four rows are stretch rows.
      - no layout
    * - settling
      - at most 1
-     - 0.54015
+     - 0.579653
      - us
      - ss_hot_low
      - met
    * - ripple
      - at most 1
-     - 0.043633
+     - 0.0436267
      - %
      - ff_cold_high
      - met
    * - rail_excursion
      - at most 0.3
-     - 0.5717
+     - 0.239672
      - V
-     - fs
-     - missed
+     - ff_cold_high
+     - met
    * - switch_states
      - at most 0
      - 0
@@ -143,43 +143,43 @@ The last four rows are stretch rows.
      - met
    * - gap_charge
      - at most 0.05
-     - 0.00087077
+     - 0.00100324
      - nC
-     - ff_cold_high
+     - ss_hot_low
      - met
    * - short_residual
      - at most 10
-     - 0.38074
+     - 0.380304
      - mV
      - ff_cold_high
      - met
    * - compliance_fullscale
      - at most 5
-     - 0.84007
+     - 0.840173
      - %
      - ss_hot_low
      - met, stretch
    * - mismatch_fine
      - at most 0.5
-     - 0.2095
+     - 0.2093
      - %
      - ff_cold_high
      - met, stretch
    * - mismatch_fine_mc
      - at most 0.5
-     - 0.3615
+     - 0.361
      - %
      - tt sample 10
      - met, stretch
    * - mismatch_code1
      - at most 2
-     - 0.9074
+     - 0.8973
      - %
      - ff_cold_high
      - met, stretch
 
-The same run found that some of the linearity bench's operating points converged only through ngspice's transient fallback, which signoff notes because a node may then float or be unsettled.
-The bench's full-scale currents agree with the fullscale bench's within 0.001 % in the source half and 0.06 % in the sink half at every corner, the sink's largest at ff_cold_high.
+Every bench gave its figures at every corner in that run. The pulse bench ran one of its 20 transients again at a smaller step, and the calibration searches ran 21 pulses again.
+The fault trim_sign_inverted could not run there, because its patch still added the channel's own inverter, which that commit replaced by the cell gate_inverter. The patch was rewritten on the gate cell afterwards.
 
 2 Conditions
 ------------

@@ -249,7 +249,7 @@ benches/pulse.py measures each from its raw file.
 Settling is the time from the phase's control edge until the E1 current stays within 1 % of its mean over the phase's last 5 us, on the second pulse.
 Ripple is the span of the E1 current over the last 50 us of each phase, in % of its mean.
 Excursion is the largest step past VDD or VSS of any channel net but E1 and E2, over every net that benches/pulse_probes.spice saves.
-Table 5 gives the figures of ``signoff run signoff/stim_channel.toml`` on commit fa73ac1.
+Table 5 gives the figures of ``signoff run signoff/stim_channel.toml`` in the clean-clone run of .ci/run on commit cdffba1.
 
 .. list-table:: Table 5. Pulse bench on the schematic
    :header-rows: 1
@@ -262,42 +262,42 @@ Table 5 gives the figures of ``signoff run signoff/stim_channel.toml`` on commit
      - excursion_out_v
      - Net of the largest excursion
    * - tt
-     - 0.432
+     - 0.460
      - 0.0141
-     - 0.551
-     - 1.662
-     - xdut.xhb.cb2
+     - 0.206
+     - 1.889
+     - xdut.xctl.idle_a
    * - ss_hot_low
-     - 0.540
-     - 0.0052
-     - 0.529
-     - 1.649
+     - 0.580
+     - 0.0055
+     - 0.190
+     - 1.817
      - xdut.xhb.cb2
    * - ff_cold_high
-     - 0.360
+     - 0.383
      - 0.0436
-     - 0.569
-     - 1.120
-     - xdut.xhb.cb2
+     - 0.240
+     - 0.399
+     - xdut.xbits.ct3
    * - sf
-     - 0.438
+     - 0.464
      - 0.0128
-     - 0.531
-     - 1.720
-     - xdut.xhb.cb2
+     - 0.211
+     - 1.930
+     - xdut.xctl.xpc.nab
    * - fs
-     - 0.426
+     - 0.453
      - 0.0156
-     - 0.572
-     - 0.924
-     - xdut.xhb.cb2
+     - 0.227
+     - 0.369
+     - xdut.xbits.ct3
 
-Settling is met with at least 0.46 us to spare against the 1 us of the row, and ripple by a factor of 23 against 1 %, the largest at ff_cold_high in the cathodic phase of code 15 into 1 kOhm.
+Settling is met with at least 0.42 us to spare against the 1 us of the row, and ripple by a factor of 23 against 1 %, the largest at ff_cold_high in the cathodic phase of code 15 into 1 kOhm.
 The longest settling is the anodic phase of code 8 into 25 kOhm at ss_hot_low.
-The excursion is missed at every corner, at the gate nets of the H-bridge switches (section 7).
-Over the in-compliance cases the cascode gates CASP and CASN stay at least 0.73 V inside the rails, and the delay stages' nets within 3 mV of them.
-Full scale into 25 kOhm, out of compliance at ss_hot_low, drives a cascode gate or a switch gate up to 1.72 V past a rail; it gates nothing.
-All 20 transients ran through at the first step.
+The excursion is met at every corner, the largest 0.240 V on the gate net of the DAC's bit 3 switch at ff_cold_high (section 7).
+Over the in-compliance cases the cascode gates CASP and CASN stay at least 0.70 V inside the rails, and the delay stages' nets within 3 mV of them.
+Full scale into 25 kOhm, out of compliance at ss_hot_low, drives a cascode gate up to 1.93 V past a rail; it gates nothing.
+One of the 20 transients was run again at a smaller step.
 
 6 Switch states
 ---------------
@@ -321,45 +321,45 @@ Table 6 gives its figures from the same run.
      - 0
      - 0
      - 0
-     - 8.89
-     - 0.00081
-     - 0.264
-     - 2.24
+     - 8.96
+     - 0.00093
+     - 0.263
+     - 2.22
    * - ss_hot_low
      - 0
      - 0
      - 0
-     - 12.41
-     - 0.00072
-     - 0.214
-     - 1.44
+     - 12.50
+     - 0.00100
+     - 0.212
+     - 1.41
    * - ff_cold_high
      - 0
      - 0
      - 0
-     - 6.43
-     - 0.00087
-     - 0.381
-     - 3.25
+     - 6.48
+     - 0.00092
+     - 0.380
+     - 3.28
    * - sf
      - 0
      - 0
      - 0
-     - 8.44
-     - 0.00084
+     - 8.52
+     - 0.00095
      - 0.266
-     - 2.29
+     - 2.27
    * - fs
      - 0
      - 0
      - 0
-     - 8.87
-     - 0.00078
+     - 8.91
+     - 0.00092
      - 0.262
-     - 2.18
+     - 2.16
 
 Every state is right, HV and HG never close together, and the 35 order checks of the sequence find no handover out of order at any corner.
-The gap charge is at most 0.00087 nC against 0.05 nC, and the residual after SHORT at most 0.381 mV against 10 mV.
+The gap charge is at most 0.00100 nC against 0.05 nC, and the residual after SHORT at most 0.380 mV against 10 mV.
 supply_spike_ma is the largest VDD current within 1 us after a handover, which includes the charging of the switch gates and of the electrode pins when HV closes; the order checks show no handover that joins the rails.
 
 7 Rail excursion

@@ -70,7 +70,7 @@ The calibration routine drives one ngspice process in pipe mode. It measures tri
 | checks | the project's own checks, such as the common-centroid check |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | test files, their cases and planted test bugs |
-| doc | the design review table, the channel's notes and runs |
+| doc | the primitives datasheet, the design review table, the channel's notes and runs, and the channel floorplan with its sketch generator |
 
 ## 5 Tools and packages
 
@@ -81,7 +81,7 @@ The project uses the tools below. Those marked as part of the machine come with 
 | signoff | the project's sign-off: DRC, LVS, extraction, benches over corners and Monte Carlo | part of the machine |
 | Magic 8.3 | layout generation and extraction | part of the machine |
 | Netgen | LVS inside signoff | part of the machine |
-| KLayout and its Python module | the kit's DRC deck inside signoff, and the centroid check | part of the machine |
+| KLayout and its Python module | the kit's DRC deck inside signoff, the centroid check, and the cell pictures and floorplan sketch of the datasheet | part of the machine |
 | ngspice 45 | simulation of the benches | part of the machine |
 | IHP SG13G2 kit (ihp-sg13g2 under $PDK_ROOT) | devices, rules and models | part of the machine |
 | Tcl 8.6 with tcltest | tests | Debian package tcl |
