@@ -98,6 +98,12 @@ if {[catch {
     aalvo::mirror_array polarity_mirror -type pmos -width 15 -length 2 \
         -ratios {2 2} -names {IN OUT}
 
+    # Output mirrors and the polarity mirror in the single rings that the
+    # channel gives them
+    aalvo::guard_ring source_mirror_ring   -type ntap -around source_mirror
+    aalvo::guard_ring sink_mirror_ring     -type ptap -around sink_mirror
+    aalvo::guard_ring polarity_mirror_ring -type ntap -around polarity_mirror
+
     # ------------------------------------------------------------------------
     # MIM capacitors
     # ------------------------------------------------------------------------

@@ -24,24 +24,19 @@ def fail(message):
 # H-bridge, the return switches and the parking switches stand in a column
 # with E1 and E2 beside hbridge_gate, above the control.
 PLAN = ("row", [
-    ("column", ["source_mirror", "amp_source", "amp_sink", "bias",
-                ("row", ["sink_mirror", "dac_array"]),
-                ("row", ["switch_dac", "switch_steer", "polarity_mirror", "switch_trim"])]),
+    ("column", ["source_mirror_ring", "amp_source", "amp_sink", "bias",
+                ("row", ["sink_mirror_ring", "dac_array"]),
+                ("row", ["switch_dac", "switch_steer", "polarity_mirror_ring", "switch_trim"])]),
     ("column", ["hbridge_gate",
                 ("row", ["hbridge_pmos", "hbridge_nmos", "park_source", "park_sink"]),
                 "control"]),
 ])
-
-# Output mirrors and cascodes in single rings
-RINGED = {"source_mirror", "sink_mirror", "polarity_mirror"}
 
 # Routing room in um: channels between the slices of the first two levels,
 # narrower gaps inside them. Some 30 nets cross the channel, and 12 um
 # holds about 28 tracks at the upper metals' pitch.
 CHANNEL = 12.0
 GAP     = 5.0
-
-SPECIFICATION_AREA = 43000.0
 
 gds_folder = globals().get("gds", "")
 report     = globals().get("report", "")
@@ -58,30 +53,12 @@ if not os.path.isdir(gds_folder):
 # Outlines
 # ----------------------------------------------------------------------------
 
-def ring_margin():
-    """Growth of one side by a single ring, from the signed-off ring cell."""
-    sizes = []
-    for name in ("ring_nmos_core", "ring_nmos_single"):
-        path = os.path.join(gds_folder, f"{name}.gds")
-        if not os.path.isfile(path):
-            fail(f"no layout {path}, which gives the single ring's margin")
-        layout = pya.Layout()
-        layout.read(path)
-        box = layout.top_cell().dbbox()
-        sizes.append((box.width(), box.height()))
-    grown = max((sizes[1][0] - sizes[0][0]) / 2, (sizes[1][1] - sizes[0][1]) / 2)
-    if grown <= 0:
-        fail(f"ring_nmos_single is no larger than ring_nmos_core in {gds_folder}")
-    return grown
-
-
 try:
     with open(report) as handle:
         figures = json.load(handle)["figures"]
 except (OSError, ValueError, KeyError) as error:
     fail(f"cannot read the figures of {report}: {error}")
 
-margin = ring_margin()
 outlines = {}
 def cells_of(part):
     if isinstance(part, str):
@@ -101,9 +78,6 @@ for name in CELLS:
     area = figures.get(f"{name}.area_um2")
     if area is None:
         fail(f"{report} gives no area for {name}")
-    if name in RINGED:
-        width += 2 * margin
-        height += 2 * margin
     outlines[name] = {"width": width, "height": height, "area": area}
 
 # ----------------------------------------------------------------------------
@@ -160,30 +134,26 @@ lines = [
     "",
     ".. list-table:: Table 1. Cells of the channel floorplan",
     "   :header-rows: 1",
-    "   :widths: 8 28 18 16 30",
+    "   :widths: 10 40 25 25",
     "",
     "   * - Mark",
     "     - Cell",
     "     - Outline (um)",
     "     - Area (um2)",
-    "     - Note",
 ]
 for name in CELLS:
     outline = outlines[name]
-    source = "single ring added" if name in RINGED else ""
     lines += [
         f"   * - {marks[name] if marks[name] != name else ''}",
         f"     - {name}",
         f"     - {outline['width']:.1f} x {outline['height']:.1f}",
         f"     - {outline['area']:.0f}",
-        f"     - {source}",
     ]
 lines += [
     "   * - ",
     "     - channel",
     f"     - {channel_width:.1f} x {channel_height:.1f}",
     f"     - {channel_area:.0f}",
-    f"     - placement, against {SPECIFICATION_AREA:.0f}",
     "",
 ]
 with open(table, "w") as handle:
@@ -196,10 +166,10 @@ with open(table, "w") as handle:
 sketch = pya.Layout()
 sketch.dbu = 0.001
 cell = sketch.create_cell("floorplan")
-cell_layer    = sketch.layer(1, 0)
-text_layer     = sketch.layer(3, 0)
-frame_layer    = sketch.layer(4, 0)
-pin_layer      = sketch.layer(5, 0)
+cell_layer  = sketch.layer(1, 0)
+text_layer  = sketch.layer(3, 0)
+frame_layer = sketch.layer(4, 0)
+pin_layer   = sketch.layer(5, 0)
 
 
 def box(x1, y1, x2, y2):

@@ -14,12 +14,11 @@ set work    [file join $root build tests floorplan [pid]]
 # Fixture
 # ----------------------------------------------------------------------------
 
-# Every cell is a 10 um square of 100 um2, and the ring pair grows a side
-# by 1 um.
+# Every cell is a 10 um square of 100 um2
 set drawn {
-    source_mirror hbridge_gate sink_mirror dac_array switch_dac switch_steer
-    polarity_mirror hbridge_pmos hbridge_nmos park_source park_sink amp_source
-    amp_sink bias switch_trim control
+    source_mirror_ring hbridge_gate sink_mirror_ring dac_array switch_dac
+    switch_steer polarity_mirror_ring hbridge_pmos hbridge_nmos park_source
+    park_sink amp_source amp_sink bias switch_trim control
 }
 
 proc write {path text} {
@@ -29,9 +28,9 @@ proc write {path text} {
     close $channel
 }
 
-proc fixture {folder {core 4} {single 6}} {
+proc fixture {folder} {
     global boxes drawn
-    set items [list ring_nmos_core:$core:$core ring_nmos_single:$single:$single]
+    set items {}
     set figures {}
     foreach name $drawn {
         lappend items $name:10:10
@@ -63,24 +62,23 @@ test floorplan-1.0 {klayout is on the path} -body {
     expr {[auto_execok klayout] ne ""}
 } -result 1
 
-# By hand: the left column holds the ringed source mirror (12 high), the
-# two amplifiers and the bias (10 each), the ringed sink mirror beside the
-# DAC (12 + 5 + 10 = 27 wide, 12 high) and the four small switches and the
-# ringed polarity mirror (10 + 5 + 10 + 5 + 12 + 5 + 10 = 57 wide, 12 high),
-# so 57 wide and 12 + 10 + 10 + 10 + 12 + 12 + 5 x 12 = 126 high. The right
-# column holds hbridge_gate, the four edge switches side by side (55 wide)
-# and the control, so 55 wide. The channel is 57 + 12 + 55 = 124 by 126,
-# and the 16 cells hold 1600 um2.
+# By hand: the left column holds the source mirror's ring, the two
+# amplifiers and the bias (10 high each), the sink mirror's ring beside the
+# DAC (10 + 5 + 10 = 25 wide) and the four small cells (4 x 10 + 3 x 5 = 55
+# wide), so 55 wide and 6 x 10 + 5 x 12 = 120 high. The right column holds
+# hbridge_gate, the four edge switches side by side (55 wide) and the
+# control. The channel is 55 + 12 + 55 = 122 by 120, and the 16 cells hold
+# 1600 um2.
 test floorplan-2.0 {the channel's size matches the hand sum} -body {
     plan [file join $work good]
-} -match glob -result {0 {floorplan.py: channel 124.0 x 126.0 um, 15624 um2, cells 1600 um2; *}}
+} -match glob -result {0 {floorplan.py: channel 122.0 x 120.0 um, 14640 um2, cells 1600 um2; *}}
 
-test floorplan-2.1 {the table gives the ringed cells and the channel} -body {
+test floorplan-2.1 {the table gives every cell and the channel} -body {
     set channel [open [file join $work good plan.rst]]
     set text [read $channel]
     close $channel
-    list [regexp -all {single ring added} $text] [regexp {channel\n     - 124.0 x 126.0\n     - 15624} $text]
-} -result {3 1}
+    list [regexp -all {\n     - [a-z]} $text] [regexp {channel\n     - 122.0 x 120.0\n     - 14640} $text]
+} -result {17 1}
 
 test floorplan-2.2 {the picture is written} -body {
     expr {[file size [file join $work good plan.png]] > 1000}
@@ -97,7 +95,7 @@ test floorplan-3.1 {a garbled report fails} -setup {
 } -match glob -result {1 {floorplan.py: cannot read the figures of *}}
 
 test floorplan-3.2 {a drawn cell without an area in the report fails} -setup {
-    write [file join $work good short.json] "{\"figures\": {\"source_mirror.area_um2\": 100.0}}"
+    write [file join $work good short.json] "{\"figures\": {\"source_mirror_ring.area_um2\": 100.0}}"
 } -body {
     plan [file join $work good] [file join $work good short.json]
 } -match glob -result {1 {floorplan.py: * gives no area for amp_source}}
@@ -112,11 +110,5 @@ test floorplan-3.4 {a cell whose layout is missing fails} -setup {
 } -body {
     plan [file join $work partial]
 } -match glob -result {1 {floorplan.py: no layout */park_sink.gds}}
-
-test floorplan-3.5 {a single ring no larger than its core fails} -setup {
-    fixture [file join $work flat] 6 6
-} -body {
-    plan [file join $work flat]
-} -match glob -result {1 {floorplan.py: ring_nmos_single is no larger than ring_nmos_core *}}
 
 cleanupTests
