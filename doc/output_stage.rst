@@ -454,4 +454,38 @@ Table 7 gives the margin in degrees and the unity-gain frequency in MHz.
 The amplifier's wiring adds 47 fF to its mirror node LOAD and 44 fF to STAGE, and the mirror pole at LOAD, with about 5 uS from the 2/2 load device at 0.32 uA, moves to about 10 MHz, which takes some 15 degrees at the crossing.
 The mirror's wiring adds 334 fF to the gate node G of MXP and MOP and 445 fF to XMOP, which lowers the crossing at code 1 and parked, where the DAC current alone charges G.
 With both cells extracted the lowest margin is 79.4 degrees, parked, against the 45 degrees asked for.
-The sink loop and the other corners have not been run with extracted cells.
+Both loops were then run with amp_source, source_mirror, amp_sink and sink_mirror all extracted, in the same way, at tt and at ff_cold_high, where the schematic's margins are lowest.
+Table 8 gives the margins in degrees, with the schematic's from Tables 2 and 3 in brackets.
+
+.. list-table:: Table 8. Both loops with the four cells extracted, margin in degrees
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Loop, corner
+     - Code 1, 1 kOhm
+     - Code 15, 1 kOhm
+     - Code 8, 25 kOhm
+     - Parked
+   * - source, tt
+     - 100.2 (120.9)
+     - 105.1 (123.6)
+     - 103.7 (122.9)
+     - 79.4 (103.6)
+   * - sink, tt
+     - 91.5 (97.1)
+     - 93.0 (98.7)
+     - 92.5 (98.2)
+     - 83.7 (90.8)
+   * - source, ff_cold_high
+     - 89.4 (108.5)
+     - 93.0 (110.4)
+     - 91.8 (109.8)
+     - 69.2 (92.2)
+   * - sink, ff_cold_high
+     - 83.4 (89.4)
+     - 84.2 (90.3)
+     - 83.7 (89.9)
+     - 75.2 (82.8)
+
+The lowest margin with the extracted cells is 69.2 degrees, the source loop parked at ff_cold_high, against the 45 degrees asked for, and full scale keeps at least 84 degrees against the 60 aimed at.
+The other three corners have not been run with extracted cells, and the channel's own wiring between the cells is not drawn yet.
