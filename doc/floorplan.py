@@ -8,6 +8,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from picture import add_layer, plain_view  # noqa: E402
+
 
 def fail(message):
     sys.stderr.write(f"floorplan.py: {message}\n")
@@ -198,33 +201,14 @@ view = pya.LayoutView()
 view.show_layout(sketch, False)
 view.max_hier()
 view.clear_layers()
-for source, colour, dither, name in [
-    ("1/0@1", 0x2060c0, 9, "cells"),
-    ("4/0@1", 0x000000, 1, "channel outline"),
-    ("5/0@1", 0x000000, 0, "pins"),
-    ("3/0@1", 0x000000, 1, "names"),
+for name, layer, colour, dither in [
+    ("cells",           1, "#2060c0", 9),
+    ("channel outline", 4, "#000000", 1),
+    ("pins",            5, "#000000", 0),
+    ("names",           3, "#000000", 1),
 ]:
-    properties = pya.LayerPropertiesNode()
-    properties.source = source
-    properties.name = name
-    properties.frame_color = colour
-    properties.fill_color = colour
-    properties.dither_pattern = dither
-    properties.width = 1
-    view.insert_layer(view.end_layers(), properties)
-for key, value in [
-    ("background-color",  "#ffffff"),
-    ("grid-visible",      "true"),
-    ("grid-style0",       "invisible"),
-    ("grid-style1",       "invisible"),
-    ("grid-style2",       "invisible"),
-    ("grid-show-ruler",   "true"),
-    ("grid-ruler-color",  "#000000"),
-    ("text-visible",      "true"),
-    ("text-font",         "0"),
-    ("default-font-size", "2"),
-]:
-    view.set_config(key, value)
+    add_layer(view, name, layer, 0, colour, dither)
+plain_view(view, 2)
 
 target = box(-15, bottom - 25, right + 40, 15)
 pixels = (900, max(1, round(900 * target.height() / target.width())))

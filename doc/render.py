@@ -7,6 +7,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from picture import add_layer, plain_view  # noqa: E402
+
 
 def fail(message):
     sys.stderr.write(f"render.py: {message}\n")
@@ -196,17 +199,6 @@ view.show_layout(layout, False)
 view.max_hier()
 
 
-def add_layer(name, layer, datatype, colour, dither):
-    properties = pya.LayerPropertiesNode()
-    properties.source = f"{layer}/{datatype}@1"
-    properties.name = name
-    properties.frame_color = int(colour[1:], 16)
-    properties.fill_color = int(colour[1:], 16)
-    properties.dither_pattern = dither
-    properties.width = 1
-    view.insert_layer(view.end_layers(), properties)
-
-
 # Kit colours or the fallback
 kit_loaded = False
 if os.path.isfile(lyp):
@@ -219,7 +211,7 @@ if not kit_loaded:
     sys.stderr.write(f"render.py: no kit layer properties at '{lyp}'; using the fallback colours\n")
     view.clear_layers()
     for name, layer, datatype, colour in FALLBACK_COLOURS:
-        add_layer(name, layer, datatype, colour, 5)
+        add_layer(view, name, layer, datatype, colour, 5)
 
 # Layers that the cell uses
 used = {(info.layer, info.datatype) for info in (layout.get_info(index) for index in layout.layer_indexes())
@@ -231,24 +223,10 @@ while not iterator.at_end():
         view.delete_layer(iterator)
     else:
         iterator.next()
-add_layer("label leaders", LEADER_LAYER.layer, LEADER_LAYER.datatype, "#404040", 1)
-add_layer("port labels",   LABEL_LAYER.layer,  LABEL_LAYER.datatype,  "#000000", 1)
+add_layer(view, "label leaders", LEADER_LAYER.layer, LEADER_LAYER.datatype, "#404040", 1)
+add_layer(view, "port labels",   LABEL_LAYER.layer,  LABEL_LAYER.datatype,  "#000000", 1)
 
-for key, value in [
-    ("background-color",    "#ffffff"),
-    ("grid-visible",        "true"),
-    ("grid-style0",         "invisible"),
-    ("grid-style1",         "invisible"),
-    ("grid-style2",         "invisible"),
-    ("grid-show-ruler",     "true"),
-    ("grid-ruler-color",    "#000000"),
-    ("text-visible",        "true"),
-    ("text-font",           "0"),
-    ("default-font-size",   str(FONT_SIZE)),
-    ("apply-text-trans",    "true"),
-    ("text-lazy-rendering", "false"),
-]:
-    view.set_config(key, value)
+plain_view(view, FONT_SIZE)
 
 # ----------------------------------------------------------------------------
 # Picture

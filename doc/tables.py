@@ -169,24 +169,20 @@ def tcl_words(command):
 def script_commands(text):
     commands = []
     current = []
-    start = 1
     depth = 0
-    call = False
     for number, line in enumerate(text.split("\n"), 1):
         if not current:
             start = number
             call = line.strip().startswith("aalvo::")
-        current.append(line)
+        current.append(line.rstrip("\\").strip())
         if call:
             depth += line.count("{") - line.count("}")
-        if line.endswith("\\") or depth > 0:
-            continue
-        command = " ".join(part.rstrip("\\").strip() for part in current)
-        commands.append((start, command.strip()))
-        current = []
-        depth = 0
+        if not line.endswith("\\") and depth <= 0:
+            commands.append((start, " ".join(current).strip()))
+            current = []
+            depth = 0
     if current:
-        commands.append((start, " ".join(part.rstrip("\\").strip() for part in current).strip()))
+        commands.append((start, " ".join(current).strip()))
     return commands
 
 

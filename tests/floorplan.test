@@ -62,7 +62,7 @@ test floorplan-1.0 {klayout is on the path} -body {
     expr {[auto_execok klayout] ne ""}
 } -result 1
 
-# By hand: the left column holds the source mirror's ring, the two
+# Expected outline: the left column holds the source mirror's ring, the two
 # amplifiers and the bias (10 high each), the sink mirror's ring beside the
 # DAC (10 + 5 + 10 = 25 wide) and the four small cells (4 x 10 + 3 x 5 = 55
 # wide), so 55 wide and 6 x 10 + 5 x 12 = 120 high. The right column holds

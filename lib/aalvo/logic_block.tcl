@@ -271,25 +271,9 @@ proc aalvo::logic_block {name args} {
         set y [expr {$y + $height + 2 * $margin + $tracks * $track_pitch}]
     }
 
-    begin_cell $name
-    if {[catch {draw_logic $command $name $pins $instances $row_of $rows $row_nets $net_rows $feeds \
-            $bases $height $widths $gate_ports} message]} {
-        variable ports
-        unset -nocomplain ports($name)
-        cellname delete $name
-        error $message
-    }
-    return [end_cell $name]
-}
-
-proc aalvo::draw_logic {command name pins instances row_of rows row_nets net_rows feeds bases height widths gate_ports} {
-    set track_pitch [logic_value track_pitch]
-    set margin [logic_value channel_margin]
-
-    # ------------------------------------------------------------------------
-    # Gates
-    # ------------------------------------------------------------------------
-
+    # Gate positions and each row's drops, placed before anything is drawn
+    # so that a row without room for its drops writes no cell
+    set placed_gates {}
     set right 0
     set x [lrepeat $rows 0]
     set drops [lrepeat $rows {}]
@@ -297,8 +281,7 @@ proc aalvo::draw_logic {command name pins instances row_of rows row_nets net_row
         lassign $instance label cell nets
         set left [lindex $x $row]
         set base [lindex $bases $row]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent [microns $left]um [microns $base]um
+        lappend placed_gates [list $cell $left $base]
         lassign [dict get $gate_ports $cell] cell_pins boxes
         foreach net $nets pin $cell_pins {
             if {$pin in {VDD VSS}} {
@@ -311,16 +294,35 @@ proc aalvo::draw_logic {command name pins instances row_of rows row_nets net_row
         lset x $row [expr {$left + [dict get $widths $cell]}]
         set right [expr {max($right, [lindex $x $row])}]
     }
+    set row_drops {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set entries [lsort -real -index 2 [lindex $drops $row]]
+        set ports [lmap entry $entries {lrange $entry 0 3}]
+        set found {}
+        foreach placed [place_drops $command [expr {$row + 1}] $ports] entry $entries {
+            lappend found [list {*}$placed [lindex $entry 4]]
+        }
+        lappend row_drops $found
+    }
 
-    # ------------------------------------------------------------------------
-    # Feeds
-    # ------------------------------------------------------------------------
-
+    # Feeds right of the rows
     set feed_x [dict create]
     set next [expr {$right + [logic_value feed_offset]}]
     foreach net $feeds {
         dict set feed_x $net $next
         incr next $track_pitch
+    }
+
+    begin_cell $name
+
+    # ------------------------------------------------------------------------
+    # Gates
+    # ------------------------------------------------------------------------
+
+    foreach gate $placed_gates {
+        lassign $gate cell left base
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [microns $left]um [microns $base]um
     }
 
     # ------------------------------------------------------------------------
@@ -340,11 +342,9 @@ proc aalvo::draw_logic {command name pins instances row_of rows row_nets net_row
         }
 
         # Drops from the ports up to their tracks
-        set ports [lmap entry [lindex $drops $row] {lrange $entry 0 3}]
         set spans [dict create]
-        foreach placed [place_drops $command [expr {$row + 1}] $ports] entry [lsort -real -index 2 [lindex $drops $row]] {
-            lassign $placed net drop
-            set port_y [lindex $entry 4]
+        foreach drop_entry [lindex $row_drops $row] {
+            lassign $drop_entry net drop port_y
             set trunk_y [dict get $track_y $net]
             via 1 $drop $port_y v v
             rect m2 [expr {$drop - $half_drop}] $port_y [expr {$drop + $half_drop}] $trunk_y
@@ -389,7 +389,6 @@ proc aalvo::draw_logic {command name pins instances row_of rows row_nets net_row
     # the rows
     set rail_offset [logic_value rail_offset]
     set straps [dict create VSS [expr {-$rail_offset}] VDD [expr {-$rail_offset - $track_pitch}]]
-    set left_edge [expr {-$rail_offset - $track_pitch - $rail_offset}]
     lassign [lindex [dict values $gate_ports] 0] - boxes
     dict for {rail strap} $straps {
         lassign [dict get $boxes $rail] - - y1 - y2
@@ -406,4 +405,5 @@ proc aalvo::draw_logic {command name pins instances row_of rows row_nets net_row
         rect m2 [expr {$strap - $half_drop}] $low [expr {$strap + $half_drop}] $high
         port $name $rail m2 [expr {$strap - $half_drop}] $low [expr {$strap + $half_drop}] $high
     }
+    return [end_cell $name]
 }
