@@ -5,8 +5,14 @@
 export PDK := ihp-sg13g2
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LIBRARY    := $(wildcard lib/aalvo/*.tcl)
+PYTHON_EXE ?= python3
 
-.PHONY: all layout signoff test doc clean
+# Cells of the channel, in the order of their landings
+CHANNEL_CELLS := bias dac_array switch_dac switch_steer source_mirror_ring switch_trim \
+                 amp_source polarity_mirror_ring sink_mirror_ring amp_sink hbridge_gate \
+                 hbridge_pmos hbridge_nmos park_source park_sink control
+
+.PHONY: all layout netlist signoff test doc clean
 
 all: signoff
 
@@ -14,12 +20,31 @@ all: signoff
 # Layout
 # ----------------------------------------------------------------------------
 
-layout: build/layout.done
+layout: build/layout.done build/channel.done
 
 build/layout.done: cells/build.tcl $(LIBRARY) | build
 	rm -rf build/gds build/mag
 	$(MAGIC) cells/build.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	touch $@
+
+# The channel's via stacks land where channel/landings.py finds each
+# port's cell clear, read from the cells' GDS.
+build/channel.done: build/layout.done channel/layout.tcl channel/landings.py channel/stim_channel.spice
+	mkdir -p build/channel
+	$(PYTHON_EXE) channel/landings.py build/gds build/channel/landings.tcl $(CHANNEL_CELLS)
+	$(MAGIC) channel/layout.tcl </dev/null >build/channel/layout.log 2>&1 || { tail -20 build/channel/layout.log; exit 1; }
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Extracted channel
+# ----------------------------------------------------------------------------
+
+# Magic's extraction with resistance, each device's fingers merged
+netlist: build/channel/stim_channel_rc.spice
+
+build/channel/stim_channel_rc.spice: build/channel.done channel/fingers.py
+	signoff extract signoff/stim_channel.toml >build/channel/extract.log 2>&1 || { tail -20 build/channel/extract.log; exit 1; }
+	python3 channel/fingers.py build/extracted/stim_channel.spice $@
 
 build:
 	mkdir -p build
@@ -28,7 +53,7 @@ build:
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: layout
+signoff: layout netlist
 	signoff run signoff/primitives.toml
 	signoff run signoff/stim_channel.toml
 

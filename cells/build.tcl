@@ -149,6 +149,10 @@ if {[catch {
         zero  amp_source_zero
         comp  mim_compensation
     } -nets {
+        TAIL  {{pair S up top} {tail D up}}
+        LOAD  {{pair D1 up top} {ld D up} {ld G up top} {ls G up top}}
+        STAGE {{pair D2 up top} {ls D up} {outp G up top} {zero S up}}
+        ZERO  {{zero D up} {comp PLUS up}}
         VDD   {{ld S down} {ld VDD down bottom} {ls S down} {ls VDD down bottom}
                {outp S down} {outp VDD down bottom} {zero VDD down bottom}}
         VSS   {{pair VSS up top} {tail S down} {tail VSS down bottom} {outn S down}
@@ -157,10 +161,6 @@ if {[catch {
         INN   {{pair G2 up top}}
         OUT   {{outp D down} {outn D down} {comp MINUS down}}
         G     {{tail G up top} {outn G up top}}
-        TAIL  {{pair S up top} {tail D up}}
-        LOAD  {{pair D1 up top} {ld D up} {ld G up top} {ls G up top}}
-        STAGE {{pair D2 up top} {ls D up} {outp G up top} {zero S up}}
-        ZERO  {{zero D up} {comp PLUS up}}
     } -pins {VDD VSS INP INN OUT G}
 
     aalvo::device amp_sink_tail -type pmos -width 2   -length 2  -fingers 2
@@ -178,6 +178,10 @@ if {[catch {
         zero  amp_sink_zero
         comp  mim_compensation
     } -nets {
+        TAIL  {{pair S up top} {tail D up}}
+        LOAD  {{pair D1 up top} {ld D up} {ld G up top} {ls G up top}}
+        STAGE {{pair D2 up top} {ls D up} {outn G up top} {zero S up}}
+        ZERO  {{zero D up} {comp PLUS up}}
         VDD   {{pair VDD up top} {tail S down} {tail VDD down bottom} {outp S down}
                {outp VDD down bottom} {zero G up top}}
         VSS   {{ld S down} {ld VSS down bottom} {ls S down} {ls VSS down bottom}
@@ -186,10 +190,6 @@ if {[catch {
         INN   {{pair G2 up top}}
         OUT   {{outn D down} {outp D down} {comp MINUS down}}
         PB    {{tail G up top} {outp G up top}}
-        TAIL  {{pair S up top} {tail D up}}
-        LOAD  {{pair D1 up top} {ld D up} {ld G up top} {ls G up top}}
-        STAGE {{pair D2 up top} {ls D up} {outn G up top} {zero S up}}
-        ZERO  {{zero D up} {comp PLUS up}}
     } -pins {VDD VSS INP INN OUT PB}
 
     # ------------------------------------------------------------------------

@@ -7,7 +7,7 @@ if {[info commands tech] eq ""} {
 }
 
 set aalvo_folder [file dirname [file normalize [info script]]]
-foreach part {core device guard_ring mirror_array matched_pair switch_array capacitor gate logic_block assembly} {
+foreach part {core device guard_ring mirror_array matched_pair switch_array capacitor gate logic_block assembly block} {
     source [file join $aalvo_folder $part.tcl]
 }
 unset aalvo_folder part

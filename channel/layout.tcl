@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# layout.tcl    stimulator channel from its signed-off cells
+# ----------------------------------------------------------------------------
+
+# Magic goes on to its console after a script error and then exits 0, so
+# every error is caught here and turned into a non-zero exit.
+if {[catch {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    cd $root
+    lappend auto_path [file join $root lib]
+    package require aalvo
+    aalvo::kit $env(PDK)
+    aalvo::output [file join $root build]
+    addpath [file join $root build mag]
+
+    # ------------------------------------------------------------------------
+    # Channel
+    # ------------------------------------------------------------------------
+
+    # The amplifiers' input pins can only be reached from above, and the
+    # control's feeds only from below, so the amplifiers stand in the lower
+    # row and the control in the upper one. The output mirrors are placed
+    # in their single rings; the H-bridge cells hold their double rings.
+    aalvo::block stim_channel \
+        -schematic channel/stim_channel.spice \
+        -cells {
+            XSRC source_mirror_ring
+            XSNK sink_mirror_ring
+            XPOL polarity_mirror_ring
+        } \
+        -below {XBIAS XDAC XBITS XSTEER XAMPS XAMPK} \
+        -above {XPOL XSRC XTRIM XSNK XCTL XPARKA XPARKC XHB XHV XHG} \
+        -landings build/channel/landings.tcl \
+        -widths {
+            VDD  2
+            VSS  2
+            E1   1
+            E2   1
+            SRC  1
+            SNK  1
+        }
+} message]} {
+    puts stderr "layout.tcl: $message"
+    exit 1
+}
+exit 0
