@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# no_spec.toml    corners without specification rows
+# ----------------------------------------------------------------------------
+
+kind = "analog"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
+temp    = 27
