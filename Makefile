@@ -41,9 +41,13 @@ test: layout
 # Datasheet tables and pictures, from a passing sign-off run
 # ----------------------------------------------------------------------------
 
-REPORT := build/signoff/primitives/report.json
-CELLS   = $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
+REPORT    := build/signoff/primitives/report.json
+CELLS      = $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/primitives.toml", "rb"))["library"]["cells"])')
+SCHEMATIC := doc/runs/schematic_c2fe017.csv
+EXTRACTED := build/signoff/stim_channel/spec/values.csv
 
+# The channel's comparison table is written only from a sign-off run on its
+# extracted layout, which is named by the report beside its values.
 doc: layout
 	signoff run signoff/primitives.toml
 	mkdir -p doc/generated doc/pictures
@@ -54,6 +58,11 @@ doc: layout
 	for cell in $(CELLS); do \
 	    klayout -zz -r doc/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/pictures/$$cell.png || exit 1; \
 	done
+	if grep -qs ',layout' $(EXTRACTED); then \
+	    python3 doc/compare.py $(SCHEMATIC) $(EXTRACTED) \
+	        --schematic-run "2-core clean-clone run of .ci/run on commit c2fe017" \
+	        --output doc/generated/extracted.rst; \
+	fi
 
 clean:
 	rm -rf build
