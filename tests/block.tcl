@@ -172,7 +172,7 @@ if {[catch {
             -landings [file join $cases empty.tcl]
     } -result refused
 
-    # The caller's own variable of the file's name must not catch its dict
+    # A caller's global named landings must not catch the file's dict
     test block-landings-global {a global variable named landings leaves the file's landings alone} -setup {
         set ::landings $landing_file
     } -body {

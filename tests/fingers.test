@@ -76,6 +76,22 @@ file delete -force $work
 file mkdir $work
 
 # ----------------------------------------------------------------------------
+# Comparison with the unmerged netlist
+# ----------------------------------------------------------------------------
+
+# The fullscale bench at tt on one extraction of the channel with
+# resistance, before and after the merge. Step 1 is the bench's own, 0.1 us
+# and at most 1 us. The step moves neither figure in its last digit, so the
+# merge lowers the source current by 0.035 uA and the sink current by
+# 0.35 uA.
+#
+#   Netlist         Devices  Step  source_ua  sink_ua
+#   single fingers  1282     1     96.328     97.194
+#   single fingers  1282     0.7   96.328     97.194
+#   merged          261      1     96.293     96.847
+#   merged          261      0.7   96.293     96.847
+
+# ----------------------------------------------------------------------------
 # Merging
 # ----------------------------------------------------------------------------
 
@@ -97,7 +113,7 @@ test fingers-1.2 {resistors and capacitors stay, fingers go, devices end the sub
         [llength [lsearch -all -regexp $lines {^X[01] }]] [lrange $lines end-1 end]
 } -match glob -result {6 1 0 {{XF0 *} .ends}}
 
-# Past the limit of a group: one key differs and the fingers stay apart
+# Fingers that differ in one key stay apart
 test fingers-1.3 {fingers that differ in length alone stay apart} -body {
     lmap device [devices length] {lindex [regexp -inline {l=\S+} $device] 0}
 } -result {l=0.45u l=0.5u}

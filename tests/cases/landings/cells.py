@@ -47,8 +47,8 @@ def walls(name, level, gap):
     return drawing
 
 
-# A Metal1 strip under a Metal2 bar of another net at bottom; the Metal2
-# bar of an upward stack ends 540 nm above the cut.
+# A Metal1 strip under another net's Metal2 bar, whose lower edge lies at
+# bottom. The Metal2 bar of an upward stack ends 540 nm above its cut.
 def bar(name, bottom):
     drawing = Drawing(name)
     drawing.box(1, 0, 0, 210, 3000)
