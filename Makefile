@@ -43,7 +43,7 @@ build/channel.done: build/layout.done channel/layout.tcl channel/landings.py cha
 netlist: build/channel/stim_channel_rc.spice
 
 build/channel/stim_channel_rc.spice: build/channel.done channel/fingers.py
-	signoff extract signoff/stim_channel.toml >build/channel/extract.log 2>&1 || { tail -20 build/channel/extract.log; exit 1; }
+	signoff extract signoff/stim_channel_magic.toml >build/channel/extract.log 2>&1 || { tail -20 build/channel/extract.log; exit 1; }
 	python3 channel/fingers.py build/extracted/stim_channel.spice $@
 
 build:

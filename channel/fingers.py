@@ -52,6 +52,8 @@ def read(path):
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError(f"{path} holds no .subckt")
+    if sum(line.lower().startswith(".subckt") for line in lines) > 1:
+        raise NetlistError(f"{path} holds more than one .subckt")
     if not any(line.lower().startswith(".ends") for line in lines):
         raise NetlistError(f"{path} holds no .ends")
 
@@ -60,6 +62,8 @@ def read(path):
         words = line.split()
         if line.startswith("+"):
             raise NetlistError(f"line {number}: continuation lines are not read")
+        if words and words[0][0] in "Xx" and any(word in MOS for word in words) and (len(words) < 6 or words[5] not in MOS):
+            raise NetlistError(f"line {number}: a device needs drain, gate, source and bulk before its model")
         if words and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS:
             parameters = {}
             for word in words[6:]:
@@ -165,7 +169,11 @@ def merge(kept, fingers, graph):
             ends["g"].append(gate)
             ends["bulk"].append(bulk)
         first = members[0]
-        total = lambda key: sum(value(member[5].get(key, "0"), member[0]) for member in members)
+        drain_side = of(first[1])
+        def total(key):
+            other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "w": "w"}[key]
+            return sum(value(member[5].get(key if of(member[1]) == drain_side else other, "0"), member[0])
+                       for member in members)
         count = sum(int(value(member[5].get("ng", "1"), member[0])) for member in members)
         nodes = [medoid(graph, ends[end]) for end in ("a", "g", "b", "bulk")]
         drain_first = of(first[1]) == first_side

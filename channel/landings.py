@@ -142,7 +142,7 @@ def clear(cell, same, taken, level, x, y, sign, across):
         for hit in cell.via[cut].interacting(shape.sized(VIA_SPACE - 1)).each():
             if hit.bbox().center() != db.Point(x, y):
                 return False
-    if cell.mim.interacting(cuts[4].sized(VIA4_TO_MIM - 1)).count():
+    if 4 in cuts and cell.mim.interacting(cuts[4].sized(VIA4_TO_MIM - 1)).count():
         return False
 
     # Metal5 track from the stack to the cell's edge

@@ -19,8 +19,13 @@ if {[catch {
 
     # The amplifiers' input pins can only be reached from above, and the
     # control's feeds only from below, so the amplifiers stand in the lower
-    # row and the control in the upper one. The output mirrors are placed
-    # in their single rings; the H-bridge cells hold their double rings.
+    # row with the other short cells and the control in the upper one with
+    # the tall ones. The output mirrors are placed in their single rings;
+    # the H-bridge cells hold their double rings.
+    #
+    # From each row outwards the trunks run the high-impedance analog nets
+    # first, then VSS, the amplifier outputs and the output path, then VDD,
+    # so that the logic nets meet in the middle behind two supply shields.
     aalvo::block stim_channel \
         -schematic channel/stim_channel.spice \
         -cells {
@@ -28,9 +33,13 @@ if {[catch {
             XSNK sink_mirror_ring
             XPOL polarity_mirror_ring
         } \
-        -below {XBIAS XDAC XBITS XSTEER XAMPS XAMPK} \
-        -above {XPOL XSRC XTRIM XSNK XCTL XPARKA XPARKC XHB XHV XHG} \
+        -below {XBIAS XBITS XSTEER XAMPS XAMPK XTRIM XPARKA XPARKC} \
+        -above {XDAC XPOL XSRC XSNK XCTL XHB XHV XHG} \
         -landings build/channel/landings.tcl \
+        -order {
+            XP XMOP XN XMON PIN IDAC IREF CASD PB B0 B1 B2 B3 T0 T1 T2 T3 T4
+            VSS CASP CASN SRC SNK E1 E2 VDD
+        } \
         -widths {
             VDD  2
             VSS  2

@@ -10,7 +10,7 @@
 # Every port of the lower row lands on a via stack to a Metal5 track that
 # rises to a Metal4 trunk of its net in the channel's lower half; the upper
 # row's tracks drop to trunks in the upper half. A net in both rows has a
-# Metal5 riser left of the rows that joins its two trunks. Landings come
+# Metal5 riser that joins its two trunks. Landings come
 # from channel/landings.py, which places each stack where its bars and its
 # track clear the cell's own metal; the stack's sizes here must match it.
 set aalvo::block_geometry {
@@ -50,15 +50,20 @@ proc aalvo::read_landings {command path} {
     if {![file readable $path]} {
         error "$command: cannot read the landings file $path"
     }
-    namespace eval ::aalvo::landing_file {}
-    if {[catch {namespace eval ::aalvo::landing_file [list source $path]} message]} {
+    set reader [interp create -safe]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {$reader eval $text} message]} {
+        interp delete $reader
         error "$command: the landings file $path does not read as Tcl: $message"
     }
-    if {![info exists ::aalvo::landing_file::landings]} {
+    if {![$reader eval {info exists landings}]} {
+        interp delete $reader
         error "$command: the landings file $path sets no landings"
     }
-    set landings $::aalvo::landing_file::landings
-    namespace delete ::aalvo::landing_file
+    set landings [$reader eval {set landings}]
+    interp delete $reader
     return $landings
 }
 
@@ -104,13 +109,14 @@ proc aalvo::block {name args} {
         {above      list   -}
         {landings   text   -}
         {widths     list   {}}
+        {order      list   {}}
         {gap        length 5}
     } $args]
     dict with options {}
     if {$subcircuit eq ""} {
         set subcircuit $name
     }
-    foreach option {cells below above widths} {
+    foreach option {cells below above widths order} {
         check_list $command $option [set $option]
     }
     set gap_nm [check_length $command gap $gap [block_value gap_min] [block_value gap_max] " between cells"]
@@ -136,6 +142,21 @@ proc aalvo::block {name args} {
         }
     }
     set rows [concat $below $above]
+    foreach instance $rows {
+        if {[llength [lsearch -all -exact $rows $instance]] > 1} {
+            error "$command: -below and -above name $instance more than once"
+        }
+    }
+    foreach option {cells widths} {
+        if {[llength [set $option]] % 2} {
+            error "$command: option -$option is '[set $option]'; give pairs"
+        }
+    }
+    foreach instance [dict keys $cells] {
+        if {$instance ni $rows} {
+            error "$command: option -cells names $instance, which neither row places"
+        }
+    }
     foreach instance [dict keys $placed_cells] {
         if {$instance ni $rows} {
             error "$command: instance $instance of $subcircuit is placed in neither -below nor -above"
@@ -146,9 +167,19 @@ proc aalvo::block {name args} {
             error "$command: -below or -above names $instance, which $subcircuit does not hold"
         }
     }
+    foreach pin $pins {
+        if {![dict exists $members $pin]} {
+            error "$command: pin $pin of $subcircuit reaches no cell"
+        }
+    }
     dict for {net width} $widths {
         if {![dict exists $members $net]} {
             error "$command: option -widths names '$net', which is no net of $subcircuit"
+        }
+    }
+    foreach net $order {
+        if {![dict exists $members $net]} {
+            error "$command: option -order names '$net', which is no net of $subcircuit"
         }
     }
 
@@ -191,13 +222,11 @@ proc aalvo::block {name args} {
     # Lower row's reach and the upper row's reach below its base
     set lower_top 0
     set upper_bottom 0
-    set left 0
     dict for {net list} $stacks {
         foreach stack $list {
             lassign $stack instance side - - - shapes
             foreach piece $shapes {
                 lassign $piece - - sx1 sy1 sx2 sy2
-                set left [expr {min($left, $sx1)}]
                 if {$side eq "up"} {
                     set lower_top [expr {max($lower_top, $sy2)}]
                 } else {
@@ -216,16 +245,33 @@ proc aalvo::block {name args} {
         }
     }
 
-    # Trunks: the lower half for the lower row's nets, then the upper half
+    # Trunks: the lower half for the lower row's nets, then the upper half.
+    # The nets of -order come first from each row, so that both halves put
+    # the same nets next to their rows and the rest meet in the middle.
     set clearance [block_value clearance]
+    set back [block_value pad_back]
     set space [block_value trunk_space]
     set wide_space [block_value wide_space]
     set half [block_value track_half]
     set trunk_y [dict create]
     set next [expr {$lower_top + $clearance}]
     set last_wide 0
+    set sequence $order
+    foreach net [dict keys $stacks] {
+        if {$net ni $order} {
+            lappend sequence $net
+        }
+    }
     foreach side {up down} {
-        dict for {net list} $stacks {
+        # The halves keep a trunk space apart beyond the tracks' end pads
+        if {$side eq "down"} {
+            set sequence [lreverse $sequence]
+            if {$next > $lower_top + $clearance} {
+                incr next [expr {2 * $back + $space}]
+            }
+        }
+        foreach net $sequence {
+            set list [dict get $stacks $net]
             if {[lsearch -index 1 $list $side] < 0} continue
             set width [expr {2 * $half}]
             if {[dict exists $widths $net]} {
@@ -244,18 +290,47 @@ proc aalvo::block {name args} {
     set channel_top $next
     set base [expr {$channel_top + $clearance - $upper_bottom}]
 
-    # Risers left of everything join a net's two trunks
-    set riser_x [dict create]
-    set riser [expr {$left - $clearance}]
-    dict for {net sides} $trunk_y {
-        if {[dict size $sides] == 2} {
-            dict set riser_x $net $riser
-            incr riser [expr {-2 * $half - $space}]
+    # A riser joins a net's two trunks at the free x nearest the middle of
+    # its ports, a pitch from every track that crosses its span, its own
+    # net's too, whose cuts would otherwise come too close
+    set pitch [expr {2 * $half + $space}]
+    set occupied {}
+    dict for {net list} $stacks {
+        foreach stack $list {
+            lassign $stack - side x - sign
+            lassign [dict get $trunk_y $net $side] to
+            if {$side eq "up"} {
+                lappend occupied [list $net $x -1e12 [expr {$to + $back}]]
+            } else {
+                lappend occupied [list $net $x [expr {$to - $back}] 1e12]
+            }
         }
+    }
+    set riser_x [dict create]
+    dict for {net sides} $trunk_y {
+        if {[dict size $sides] < 2} continue
+        lassign [dict get $sides up] low
+        lassign [dict get $sides down] high
+        set xs [lmap stack [dict get $stacks $net] {lindex $stack 2}]
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2 / [rule grid] * [rule grid]}]
+        for {set step 0} {$step < 10000} {incr step} {
+            set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $pitch}]
+            set free 1
+            foreach entry $occupied {
+                lassign $entry other ox oy1 oy2
+                if {abs($ox - $x) < $pitch
+                        && $oy1 < $high + $back + $space && $oy2 > $low - $back - $space} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        dict set riser_x $net $x
+        lappend occupied [list $net $x [expr {$low - $back}] [expr {$high + $back}]]
     }
 
     # Stacks, tracks and trunks
-    set back [block_value pad_back]
     set shapes {}
     set trunks [dict create]
     dict for {net list} $stacks {
