@@ -6,9 +6,9 @@ compliance bench: current change from 1 kOhm to 25 kOhm at codes 8 and 15
 .include $ROOT/benches/hookup.spice
 .include $ROOT/benches/pulse_train.spice
 
-* Each transient stops 5 us after the anodic phase, because the shorting
-* interval carries no figure, and ends each phase's current as the mean of
-* its last 5 us.
+* Each transient stops as the anodic phase ends, because the handover and
+* the shorting interval that follow carry no figure, and ends each phase's
+* current as the mean of its last 5 us.
 .control
 set num_threads = 1
 
@@ -19,8 +19,8 @@ set num_threads = 1
 alterparam code = 8
 alterparam load = 1k
 reset
-tran 0.1u 225u 0 0.1u
-meas tran finish   find i(VE1) at=222u
+tran 0.1u 220u 0 1u
+meas tran finish   find i(VE1) at=220u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
 set code8_cathodic_low = "$&cathodic"
@@ -30,8 +30,8 @@ set code8_anodic_low   = "$&anodic"
 alterparam code = 8
 alterparam load = 25k
 reset
-tran 0.1u 225u 0 0.1u
-meas tran finish   find i(VE1) at=222u
+tran 0.1u 220u 0 1u
+meas tran finish   find i(VE1) at=220u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
 set code8_cathodic_high = "$&cathodic"
@@ -41,8 +41,8 @@ set code8_anodic_high   = "$&anodic"
 alterparam code = 15
 alterparam load = 1k
 reset
-tran 0.1u 225u 0 0.1u
-meas tran finish   find i(VE1) at=222u
+tran 0.1u 220u 0 1u
+meas tran finish   find i(VE1) at=220u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
 set fullscale_cathodic_low = "$&cathodic"
@@ -52,8 +52,8 @@ set fullscale_anodic_low   = "$&anodic"
 alterparam code = 15
 alterparam load = 25k
 reset
-tran 0.1u 225u 0 0.1u
-meas tran finish   find i(VE1) at=222u
+tran 0.1u 220u 0 1u
+meas tran finish   find i(VE1) at=220u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
 set fullscale_cathodic_high = "$&cathodic"
