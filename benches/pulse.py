@@ -14,12 +14,14 @@ import transient  # noqa: E402
 
 # Cases that benches/pulse.sp writes, and whether each is in compliance at
 # every corner. Full scale into 25 kOhm is not at ss_hot_low, so its
-# excursion is printed apart and gates nothing.
+# excursion is printed apart and gates nothing. Each run stops 1 us after
+# its last anodic phase, which takes in the handover that ends the phase;
+# the shorting interval after it carries no figure.
 CASES = {
-    "fullscale_1k":  {"code": 15, "load": "1k",  "stop": "560u", "settle": True,  "ripple": True,  "compliant": True},
-    "code8_25k":     {"code": 8,  "load": "25k", "stop": "560u", "settle": True,  "ripple": True,  "compliant": True},
-    "code1_1k":      {"code": 1,  "load": "1k",  "stop": "240u", "settle": False, "ripple": True,  "compliant": True},
-    "fullscale_25k": {"code": 15, "load": "25k", "stop": "240u", "settle": False, "ripple": False, "compliant": False},
+    "fullscale_1k":  {"code": 15, "load": "1k",  "stop": "541u", "settle": True,  "ripple": True,  "compliant": True},
+    "code8_25k":     {"code": 8,  "load": "25k", "stop": "541u", "settle": True,  "ripple": True,  "compliant": True},
+    "code1_1k":      {"code": 1,  "load": "1k",  "stop": "221u", "settle": False, "ripple": True,  "compliant": True},
+    "fullscale_25k": {"code": 15, "load": "25k", "stop": "221u", "settle": False, "ripple": False, "compliant": False},
 }
 DECK = "benches/pulse.sp"
 

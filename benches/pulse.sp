@@ -21,7 +21,7 @@ pulse bench: settling, ripple and rail excursion of the electrode current
 .control
 set num_threads = 1
 set filetype    = binary
-tran 50n 560u 0 50n
+tran 50n 541u 0 50n
 write pulse_fullscale_1k.raw
 .endc
 .end
