@@ -39,11 +39,18 @@ build/channel.done: build/layout.done channel/layout.tcl channel/landings.py cha
 # Extracted channel
 # ----------------------------------------------------------------------------
 
-# Magic's extraction with resistance, each device's fingers merged
+# Magic's extraction with resistance, each device's fingers merged. The
+# extraction reads a configuration written here, with the layout that
+# signoff/stim_channel.toml does not yet name.
 netlist: build/channel/stim_channel_rc.spice
 
-build/channel/stim_channel_rc.spice: build/channel.done channel/fingers.py
-	signoff extract signoff/stim_channel_magic.toml >build/channel/extract.log 2>&1 || { tail -20 build/channel/extract.log; exit 1; }
+build/channel/extract.toml: signoff/stim_channel.toml | build/channel.done
+	sed -e 's|^layout *= *""|layout    = "build/gds/stim_channel.gds"|' signoff/stim_channel.toml >$@
+	printf '\n[[cell]]\nname       = "stim_channel"\nparasitics = "rc"\n' >>$@
+	grep -q 'build/gds/stim_channel.gds' $@
+
+build/channel/stim_channel_rc.spice: build/channel.done build/channel/extract.toml channel/fingers.py
+	signoff extract build/channel/extract.toml >build/channel/extract.log 2>&1 || { tail -20 build/channel/extract.log; exit 1; }
 	python3 channel/fingers.py build/extracted/stim_channel.spice $@
 
 build:
