@@ -42,4 +42,4 @@ Against the plan's estimate of 9,000 um2 of devices, the drawn cells are larger 
 - control, 8,899 um2 against 500 um2. Its six delay stages hold 10/10 um MOS loads to both rails, 3,229 um2 of stages in all, and the logic block spends 43 % of its height on the channels above its four rows.
 - source_mirror, 6,493 um2 against 2,300 um2, whose 191 units and dummies are drawn at the array generator's spacing.
 
-The area row stays pending until the channel layout is drawn, and these three cells are the first to be made smaller: the amplifiers folded into two rows over their capacitor, the delay loads halved or replaced by MIM plates over the logic, and the source mirror's rows packed closer.
+The drawn channel (doc/channel_layout.rst) places these cells in two rows around one routing channel and comes to 83,554 um2, so the area row stays pending, and these three cells are the first to be made smaller: the amplifiers folded into two rows over their capacitor, the delay loads halved or replaced by MIM plates over the logic, and the source mirror's rows packed closer.

@@ -1,0 +1,138 @@
+.. ----------------------------------------------------------------------------
+.. channel_layout.rst    drawn channel, its extraction and first extracted runs
+.. ----------------------------------------------------------------------------
+
+Channel layout
+==============
+
+The channel cell stim_channel is drawn by channel/layout.tcl from the signed-off cells alone, and is wired from the channel's own schematic, channel/stim_channel.spice, so that layout and simulation share one netlist.
+It passes the kit's DRC, LVS against the schematic with pins and device sizes, and Magic's extraction with resistance and capacitance (``signoff run signoff/stim_channel.toml --only drc,lvs,pex`` with the layout named, on commit dd8e024's layout).
+Its rows are not yet held to the extraction in CI, because the extracted benches took about twice the time that CI has for them and four rows miss on it (section 3).
+
+.. image:: pictures/stim_channel.png
+   :alt: stimulator channel layout, two rows of cells facing a routing channel
+
+1 Arrangement
+-------------
+
+The cells stand in two rows that face a routing channel.
+The lower row holds the short cells (bias, DAC switches, steering switches, both amplifiers, trim switches and parking switches), and the upper row the tall ones (DAC array, the three ringed output mirrors, control and the H-bridge cells).
+The amplifiers must stand in the lower row, because their input pins can only be reached from above, and the control in the upper row, whose feeds can only be reached from below.
+The H-bridge cells hold their double guard rings, and the output mirrors are placed as source_mirror_ring, sink_mirror_ring and polarity_mirror_ring, each in a single ring.
+
+Every port lands on a via stack from its own metal to Metal5, and a Metal5 track runs from the stack into the channel, where it drops through Via4 onto a Metal4 trunk of its net.
+The lower row's trunks fill the lower half of the channel and the upper row's the upper half.
+A net with ports in both rows has a Metal5 riser between its two trunks, placed at the free position nearest the middle of its ports.
+From each row outwards the trunks run the high-impedance analog nets first, then VSS, the amplifier outputs and the output path, then VDD, so that the logic nets of both halves meet in the middle behind two supply shields.
+VDD and VSS are 2 um wide, and E1, E2, SRC and SNK 1 um.
+
+The generator aalvo::block draws the channel.
+The stack positions come from channel/landings.py, which reads each built cell's GDS and places every port's stack where its pad, its bars and its track stay a spacing clear of the cell's metal of other nets and of the stacks found before it.
+Table 1 gives the two arrangements drawn so far.
+
+.. list-table:: Table 1. Arrangements of the channel, with DRC, LVS and extraction passing
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Arrangement
+     - Bounding box
+     - Commit
+   * - amplifiers, bias and DAC in the lower row, trunks in netlist order, risers left of the rows
+     - 92,495 um2
+     - a995376
+   * - short cells in the lower row, trunks ordered with supply shields, risers near their ports
+     - 83,554 um2
+     - 9a7d63d and later
+
+Both miss the specification's 43,000 um2.
+The routing channel is about 50 um high and takes about a third of the box, because every net of both rows has a trunk in each half it reaches.
+
+2 Extraction
+------------
+
+``make netlist`` extracts the layout with ``signoff extract`` through a configuration that it writes into build/channel with the layout named and ``parasitics = "rc"``.
+Magic's netlist holds 1,282 single-finger devices, 8,389 resistors and 3,689 capacitors.
+channel/fingers.py merges the fingers that share model, length and the nets of all four terminals into 261 multi-finger devices.
+Each merged device is tied to the medoid of its fingers' nodes on every net, the node with the least summed resistance to the others, and every resistor and capacitor is kept.
+
+Table 2 compares the fullscale bench at tt on both netlists and the schematic.
+The currents are from the whole bench (``signoff sim signoff/stim_channel.toml fullscale --corner tt``), and the times from the first 40 us of the same deck in ngspice with signoff's tt header, on one core.
+
+.. list-table:: Table 2. Fullscale bench at tt on the extraction, single fingers against merged fingers
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Netlist
+     - source_ua
+     - sink_ua
+     - Time of a 40 us transient
+   * - 1,282 single fingers, KLU solver
+     - 96.328
+     - 97.194
+     - 32.6 s
+   * - 261 merged devices, KLU solver
+     - 96.293
+     - 96.847
+     - 11.4 s
+   * - 261 merged devices, default sparse solver
+     -
+     -
+     - 43.8 s
+   * - schematic, KLU solver (currents with the default solver)
+     - 96.329
+     - 97.046
+     - 5.1 s
+
+The merge moves the sink current by 0.36 %, because all of MON's current now enters its source rail at one node.
+Both figures stay far inside their rows.
+
+3 Figures after extraction
+--------------------------
+
+The whole channel sign-off ran once on the extraction of the first arrangement (``signoff run signoff/stim_channel.toml`` with the layout and the merged netlist named, on commit a995376, 5 cores).
+It took 44.6 minutes, 208 core-minutes, against 54 core-minutes for the same benches on the schematic in the 2-core CI run of commit c2fe017.
+Thirteen rows were met: both full-scale currents, mismatch and mismatch_mc, trim_down and trim_up, compliance_code8, both supply rows, and the four switch-state rows.
+The stretch rows gave compliance_fullscale 1.004 % at ss_hot_low, mismatch_fine 0.204 % at ss_hot_low, mismatch_fine_mc 0.341 % at sample 20 and mismatch_code1 1.423 % at ff_cold_high.
+The run's other figures were not kept, so the side-by-side table of every row (doc/compare.py) waits for the next whole run.
+
+Table 3 gives the rows that failed.
+
+.. list-table:: Table 3. Rows that failed on the extraction
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Row
+     - Figure
+     - Cause
+   * - dnl, inl, dnl_mc, inl_mc
+     - no value at ff_cold_high and in 2 of 40 samples
+     - the linearity transient stopped with "Timestep too small" at all five steps
+   * - settling
+     - 100 us at ff_cold_high
+     - the electrode current steps by about 1 % within the last nanosecond of the measured phase, as the phase input falls
+   * - ripple
+     - 18.2 % at ff_cold_high, code 1
+     - the same step, about 1.2 uA at every code into 1 kOhm and 25 times less into 25 kOhm
+   * - rail_excursion
+     - 0.542 V at ff_cold_high
+     - STEER_A and STEER_C, which run side by side over the channel and couple 72 fF to each other
+   * - area
+     - 92,495 um2
+     - section 1
+
+The pulse bench at ff_cold_high on the second arrangement (commit 9a7d63d, ``signoff sim signoff/stim_channel.toml pulse --corner ff_cold_high``) gave the same picture: settling 100 us, ripple 19.2 %, rail_excursion 0.502 V.
+Its electrode current within each phase is flat to 0.0014 % of full scale and the loops settle in 0.43 us at code 8 into 25 kOhm, so neither loop oscillates, and the misses come from the edge at the end of the window and from the coupling of the steering lines.
+Every transient of that run stopped with "Timestep too small" at its first one to four steps, at nodes of the amplifiers' zero networks, and the retries made it take 17.7 minutes on one core.
+
+4 Open work
+-----------
+
+The rows go onto the extraction in CI once the following are mended:
+
+- the coupling of STEER_A and STEER_C, by giving them separate trunks with a supply between them;
+- the step of the electrode current at the falling phase input, which is traced to its path before the window is questioned;
+- the transients that stop on the extraction, whose stuck nodes are the amplifiers' zero networks;
+- CI's time, for which the extracted benches must cost half of what they did.
+
+The fault trim_unit_missized patches the source mirror's schematic only.
+Once the rows hold the extraction, its patch must change the drawn trim units too, as trim_sign_inverted already changes the layout drawn from the schematic.

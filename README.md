@@ -8,7 +8,7 @@ On a fresh machine of the project's kind, two commands do everything from the pr
 
 | Command | What it does |
 |---|---|
-| `make` | draws every layout from source with Magic, signs the cells off with `signoff run signoff/primitives.toml` and the channel with `signoff run signoff/stim_channel.toml` |
+| `make` | draws every layout from source with Magic, extracts the channel, signs the cells off with `signoff run signoff/primitives.toml` and the channel with `signoff run signoff/stim_channel.toml` |
 | `make test` | draws the layouts if needed, extracts the primitive cells with `signoff run signoff/primitives.toml --only pex` for the hand-calculation tests, and runs every test file under tests/; a case listed in tests/misses that fails is printed as a known miss and does not fail the run |
 
 `bash .ci/run` is the continuous-integration job. It installs the Debian packages it needs, runs both commands above, prints the pending list and the time of each step, and fails when sign-off fails.
@@ -40,12 +40,13 @@ The generators are listed in the table below. Widths are totals over the fingers
 | `aalvo::gate` | a static CMOS inverter, NAND2, NAND3, NOR2 or delay stage in one NMOS row and one PMOS row, with VSS and VDD rails at fixed heights so that gates abut into a row | `-function`, `-nmos_width`, `-pmos_width`, `-length`, `-pmos_length`; for the delay stage `-stage_width`, `-stage_pmos_width`, `-stage_length`, `-stage_pmos_length`, `-load_width`, `-load_length` |
 | `aalvo::assembly` | a row of aalvo cells wired by named nets, each port on its own Metal4 track to a Metal3 trunk of its net above or below the row | `-instances`, `-nets`, `-pins`, `-gap` |
 | `aalvo::logic_block` | the gates of a SPICE subcircuit in abutted rows, wired from the netlist on Metal2 drops and Metal3 tracks, with pins on Metal2 feeds | `-schematic`, `-library`, `-rows` |
+| `aalvo::block` | the cells of a SPICE subcircuit in two rows facing a routing channel, each port on a via stack and a Metal5 track to a Metal4 trunk of its net, with the stack positions of channel/landings.py | `-schematic`, `-subcircuit`, `-library`, `-cells`, `-below`, `-above`, `-landings`, `-order`, `-widths`, `-gap` |
 
 cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-written schematics.
 
 ## 3 Channel
 
-channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer, the parking switches park_source and park_sink, the bias, the two conveyor amplifiers amp_source and amp_sink with their MIM compensation, and the control logic with its delay chains, cells/control.spice, built from the logic gate cells. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. The channel as a whole has no layout yet, so `signoff run signoff/stim_channel.toml` holds every row of the specification to the schematic, and each row stays on the pending list.
+channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer, the parking switches park_source and park_sink, the bias, the two conveyor amplifiers amp_source and amp_sink with their MIM compensation, and the control logic with its delay chains, cells/control.spice, built from the logic gate cells. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. channel/layout.tcl draws the channel cell stim_channel from the signed-off cells with aalvo::block, wired from this schematic, and `make layout` builds it after the cells. `make netlist` extracts it with resistance and capacitance and merges each device's fingers with channel/fingers.py into build/channel/stim_channel_rc.spice. The layout passes DRC, LVS and extraction, but signoff/stim_channel.toml does not name it yet, because the benches on its extraction take about twice CI's time and four rows miss on it (doc/channel_layout.rst). `signoff run signoff/stim_channel.toml` therefore holds every row of the specification to the schematic, and each row stays on the pending list.
 
 The benches in benches/ print the figures that the rows name. Every channel bench includes benches/hookup.spice, which instantiates the channel with its supply, reference, codes, trims and electrode and sets the edge timing, and most include benches/pulse_train.spice, the standard pulse. They start from the idle channel's operating point with SHORT high.
 
@@ -64,7 +65,7 @@ The calibration routine drives one ngspice process in pipe mode. It measures tri
 |---|---|
 | lib/aalvo | the Magic Tcl package |
 | cells | the build script of the signed-off cells and their schematics |
-| channel | the channel's schematic |
+| channel | the channel's schematic, its layout script, the landing finder and the finger merge of its extraction |
 | calibrate | the calibration routine |
 | benches | ngspice decks that signoff runs on the extracted cells |
 | checks | the project's own checks, such as the common-centroid check |
