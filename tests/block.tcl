@@ -126,6 +126,22 @@ if {[catch {
         refused b_x6 {-widths} $block {*}$common {*}$rows -widths {A}
     } -result refused
 
+    test block-right-unknown {a -right name that is no pin is refused} -body {
+        refused b_x6r {option -right names 'NOPIN'} $block {*}$common {*}$rows -right {NOPIN}
+    } -result refused
+
+    test block-right-end {a -right pin is labelled further right than without it, the others where they were} -body {
+        builds b_left $block {*}$common {*}$rows
+        builds b_right $block {*}$common {*}$rows -right {VSS}
+        set moved {}
+        foreach pin {VSS VDD} {
+            set left [lindex [lsearch -inline -index 0 [aalvo::cell_ports b_left] $pin] 2]
+            set right [lindex [lsearch -inline -index 0 [aalvo::cell_ports b_right] $pin] 2]
+            lappend moved [expr {$right > $left ? "right" : $right == $left ? "same" : "left"}]
+        }
+        set moved
+    } -result {right same}
+
     test block-landings-missing {a missing landings file is named} -body {
         refused b_x7 {cannot read the landings file .*nowhere\.tcl} $block \
             -schematic $blocks -library $cases -subcircuit pair {*}$rows \

@@ -110,13 +110,14 @@ proc aalvo::block {name args} {
         {landings   text   -}
         {widths     list   {}}
         {order      list   {}}
+        {right      list   {}}
         {gap        length 5}
     } $args]
     dict with options {}
     if {$subcircuit eq ""} {
         set subcircuit $name
     }
-    foreach option {cells below above widths order} {
+    foreach option {cells below above widths order right} {
         check_list $command $option [set $option]
     }
     set gap_nm [check_length $command gap $gap [block_value gap_min] [block_value gap_max] " between cells"]
@@ -170,6 +171,11 @@ proc aalvo::block {name args} {
     foreach pin $pins {
         if {![dict exists $members $pin]} {
             error "$command: pin $pin of $subcircuit reaches no cell"
+        }
+    }
+    foreach pin $right {
+        if {$pin ni $pins} {
+            error "$command: option -right names '$pin', which is no pin of $subcircuit"
         }
     }
     dict for {net width} $widths {
@@ -393,7 +399,11 @@ proc aalvo::block {name args} {
             error "$command: pin $pin of $subcircuit has no trunk"
         }
         lassign [lindex [dict get $trunks $pin] 0] layer - x1 y1 x2 y2
-        port $name $pin $layer $x1 $y1 [expr {$x1 + [block_value trunk_length]}] $y2
+        if {$pin in $right} {
+            port $name $pin $layer [expr {$x2 - [block_value trunk_length]}] $y1 $x2 $y2
+        } else {
+            port $name $pin $layer $x1 $y1 [expr {$x1 + [block_value trunk_length]}] $y2
+        }
     }
     return [end_cell $name]
 }
