@@ -34,11 +34,11 @@ VAN   ANODIC   0 PWL(0 0 141u 0 {141u + edge} {vdd} 241u {vdd} {241u + edge} 0
 .control
 set num_threads = 1
 
-* A 0.1 us maximum step: at 1 us the run stopped in five of nine corner and
+* A 0.2 us maximum step: at 1 us the run stopped in five of nine corner and
 * channel-variant runs, 2 to 3 us into a phase where an amplifier comes off
-* its rail.
+* its rail. The five corners ran through at 0.2 us as at 0.1 us.
 let reached = 0
-tran 0.1u 384u 0 0.1u
+tran 0.1u 384u 0 0.2u
 let reached = vecmax(time)
 if reached lt 383.9u
   echo "run stopped at $&reached s"
