@@ -53,7 +53,7 @@ The benches in benches/ print the figures that the rows name. Every channel benc
 |---|---|---|
 | fullscale, compliance, supply, states | `python3 benches/transient.py BENCH.sp`, which runs a deck again at 0.7, 0.45, 0.3 and 0.2 times its steps when a transient stops with "Timestep too small" | fullscale, compliance, supply, switch states |
 | pulse | `python3 benches/pulse.py`, four transients at a 50 ns step measured from their raw files | settling, ripple, rail_excursion |
-| linearity | a transient that steps through every code, run through benches/transient.py, and benches/linearity.py | dnl, inl |
+| linearity | two transients, one for each polarity, that step through every code, run through benches/transient.py, and benches/linearity.py | dnl, inl |
 | calibrate | `tclsh calibrate/calibrate.tcl`, the calibration routine | mismatch, trim reach |
 
 The calibration routine drives one ngspice process in pipe mode. It measures trim code 16, estimates the balancing code from the nominal trim step of one unit in 160, and refines the estimate by the secant through the measured codes until a code lies within half a step of balance. benches/loop_gain.sp breaks each conveyor loop at its amplifier's output and runs outside signoff, as doc/output_stage.rst describes.
