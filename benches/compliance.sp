@@ -8,7 +8,9 @@ compliance bench: current change from 1 kOhm to 25 kOhm at codes 8 and 15
 
 * Each transient stops as the anodic phase ends, because the handover and
 * the shorting interval that follow carry no figure, and ends each phase's
-* current as the mean of its last 5 us.
+* current as the mean of its last 5 us. At a 1 us maximum step a transient
+* stopped at ff_cold_high and at sf and ran again at a smaller step; at
+* 0.5 us none stopped at any corner.
 .control
 set num_threads = 1
 
@@ -19,7 +21,7 @@ set num_threads = 1
 alterparam code = 8
 alterparam load = 1k
 reset
-tran 0.1u 220u 0 1u
+tran 0.1u 220u 0 0.5u
 meas tran finish   find i(VE1) at=220u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
@@ -30,7 +32,7 @@ set code8_anodic_low   = "$&anodic"
 alterparam code = 8
 alterparam load = 25k
 reset
-tran 0.1u 220u 0 1u
+tran 0.1u 220u 0 0.5u
 meas tran finish   find i(VE1) at=220u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
@@ -41,7 +43,7 @@ set code8_anodic_high   = "$&anodic"
 alterparam code = 15
 alterparam load = 1k
 reset
-tran 0.1u 220u 0 1u
+tran 0.1u 220u 0 0.5u
 meas tran finish   find i(VE1) at=220u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
@@ -52,7 +54,7 @@ set fullscale_anodic_low   = "$&anodic"
 alterparam code = 15
 alterparam load = 25k
 reset
-tran 0.1u 220u 0 1u
+tran 0.1u 220u 0 0.5u
 meas tran finish   find i(VE1) at=220u
 meas tran cathodic avg i(VE1) from=105u to=110u
 meas tran anodic   avg i(VE1) from=215u to=220u
