@@ -42,7 +42,10 @@ Table 1 gives the two arrangements drawn so far.
      - a995376
    * - short cells in the lower row, trunks ordered with supply shields, risers near their ports
      - 83,554 um2
-     - 9a7d63d and later
+     - 9a7d63d
+   * - the same with the supply and electrode pins beside the H-bridge, and the code and trim lines between STEER_A and STEER_C
+     - 83,554 um2
+     - 4874c20
 
 Both miss the specification's 43,000 um2.
 The routing channel is about 50 um high and takes about a third of the box, because every net of both rows has a trunk in each half it reaches.
@@ -124,13 +127,19 @@ The pulse bench at ff_cold_high on the second arrangement (commit 9a7d63d, ``sig
 Its electrode current within each phase is flat to 0.0014 % of full scale and the loops settle in 0.43 us at code 8 into 25 kOhm, so neither loop oscillates, and the misses come from the edge at the end of the window and from the coupling of the steering lines.
 Every transient of that run stopped with "Timestep too small" at its first one to four steps, at nodes of the amplifiers' zero networks, and the retries made it take 17.7 minutes on one core.
 
+The step at the end of the window is a glitch of the electrode current as the phase input falls.
+At full scale into 1 kOhm the current drops by about 4 uA within 1.5 ns of the input edge and recovers within another nanosecond, while E2, held at VSS through HG, rises by 11 mV and E1 follows it.
+That is about 4 fC, the charge that 1 fF would couple from a 3.6 V edge, and the window of the ripple and settling measures ends at the middle of that edge, so the glitch falls inside it.
+Labelling the supply and electrode pins beside the H-bridge did not move it: the same run with that change alone gave settling 100 us, ripple 18.2 % and rail_excursion 0.504 V at ff_cold_high, and took 34.5 minutes with its retries.
+Separating STEER_A and STEER_C cut their coupling from 72 fF to 9.2 fF in the extraction of commit 4874c20, which has not been simulated yet.
+
 4 Open work
 -----------
 
 The rows go onto the extraction in CI once the following are mended:
 
-- the coupling of STEER_A and STEER_C, by giving them separate trunks with a supply between them;
-- the step of the electrode current at the falling phase input, which is traced to its path before the window is questioned;
+- the excursion of STEER_A and STEER_C, whose coupling commit 4874c20 cut and whose pulse run is still to come;
+- the glitch of the electrode current at the falling phase input, whose coupling path into E1 and E2 is still to be found;
 - the transients that stop on the extraction, whose stuck nodes are the amplifiers' zero networks;
 - CI's time, for which the extracted benches must cost half of what they did.
 
