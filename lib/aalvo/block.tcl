@@ -395,9 +395,6 @@ proc aalvo::block {name args} {
         rect $layer $x1 $y1 $x2 $y2
     }
     foreach pin $pins {
-        if {![dict exists $trunks $pin]} {
-            error "$command: pin $pin of $subcircuit has no trunk"
-        }
         lassign [lindex [dict get $trunks $pin] 0] layer - x1 y1 x2 y2
         if {$pin in $right} {
             port $name $pin $layer [expr {$x2 - [block_value trunk_length]}] $y1 $x2 $y2
