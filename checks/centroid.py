@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import traceback
 
@@ -35,6 +36,9 @@ LABELS = {
 }
 
 GDS_HEADER = b"\x00\x06\x00\x02"
+
+# Gate centres closer than this in y, in um, share a row
+ROW_TOLERANCE = 0.01
 
 
 class CheckError(Exception):
@@ -235,6 +239,38 @@ def collect_units(l2n, gate_net, rail_net, dbu):
     return units, dummies
 
 
+# Returns one (y, gates, left end, right end) per row that holds a unit,
+# lowest first, each end True for a dummy. Gates on every net take part, to
+# catch a row that ends in a gate of some other net.
+def collect_rows(l2n, circuit, gate_net, rail_net, dbu):
+    gates = []
+    for net in circuit.each_net():
+        for terminal in net.each_terminal():
+            if terminal.terminal_def().name != "G":
+                continue
+            for region in l2n.shapes_of_terminal(terminal).values():
+                for polygon in region.each():
+                    _, x, y = polygon_centre(polygon)
+                    gates.append((y * dbu, x * dbu, net.cluster_id))
+    gates.sort()
+
+    rows = []
+    for gate in gates:
+        if rows and gate[0] - rows[-1][0][0] <= ROW_TOLERANCE:
+            rows[-1].append(gate)
+        else:
+            rows.append([gate])
+
+    judged = []
+    for row in rows:
+        nets = [net for _, _, net in sorted(row, key=lambda gate: gate[1])]
+        if gate_net.cluster_id not in nets:
+            continue
+        y = sum(gate[0] for gate in row) / len(row)
+        judged.append((y, len(row), nets[0] == rail_net.cluster_id, nets[-1] == rail_net.cluster_id))
+    return judged
+
+
 def centroid(units):
     total = sum(area for _, area, _, _ in units)
     x = sum(area * x for _, area, x, _ in units) / total
@@ -268,6 +304,9 @@ def check(arguments):
         raise CheckError(f"the {len(units)} unit devices form {len(groups)} group; "
                          "a common centroid needs at least two")
 
+    unit_rows = collect_rows(l2n, circuit, gate_net, rail_net, layout.dbu)
+    faults = []
+
     centre_x, centre_y = centroid(units)
     print(f"cell {cell.name}: {len(units)} unit devices in {len(groups)} groups, "
           f"{dummies} dummies on '{arguments.rail}', one device a finger")
@@ -287,11 +326,37 @@ def check(arguments):
 
     worst = max(row[4] for row in rows)
     print(f"worst_offset_um = {worst:.4f}")
-    if worst <= arguments.tolerance:
-        print("CENTROID PASS")
-        return 0
-    print("CENTROID FAIL")
-    return 1
+    if worst > arguments.tolerance:
+        faults.append(f"worst offset {worst:.4f} um is over the tolerance {arguments.tolerance:.4f} um")
+
+    # Row ends
+    print(f"{'row_y_um':>10} {'gates':>6} {'left_end':>9} {'right_end':>9}")
+    for y, count, left, right in unit_rows:
+        ends = ["dummy" if end else "missing" for end in (left, right)]
+        print(f"{y:>10.4f} {count:>6} {ends[0]:>9} {ends[1]:>9}")
+        for side, end in (("left", left), ("right", right)):
+            if not end:
+                faults.append(f"row at y = {y:.4f} um has no dummy at its {side} end")
+
+    # Dummy count
+    if arguments.dummies is not None:
+        print(f"dummies = {dummies}, expected {arguments.dummies}")
+        if dummies != arguments.dummies:
+            faults.append(f"{dummies} dummies on '{arguments.rail}' where {arguments.dummies} are expected")
+
+    for fault in faults:
+        print(fault)
+    if faults:
+        print("CENTROID FAIL")
+        return 1
+    print("CENTROID PASS")
+    return 0
+
+
+def dummy_count(value):
+    if not re.fullmatch(r"[0-9]+", value):
+        raise argparse.ArgumentTypeError(f"'{value}' is not a whole number of zero or more")
+    return int(value)
 
 
 def parse(argv):
@@ -303,6 +368,8 @@ def parse(argv):
     parser.add_argument("--rail", required=True, help="label of the rail net (sources, dummies)")
     parser.add_argument("--tolerance", type=float, default=0.005,
                         help="largest legal group offset in um (default 0.005)")
+    parser.add_argument("--dummies", type=dummy_count,
+                        help="number of dummies the array must hold (default: not checked)")
     arguments = parser.parse_args(argv)
     if not arguments.tolerance >= 0.0:
         parser.error(f"--tolerance is {arguments.tolerance}; it must be zero or more")

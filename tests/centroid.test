@@ -62,6 +62,14 @@ proc group_devices {output group} {
     return $count
 }
 
+# Gate count and both ends from the row's own line
+proc row_ends {output y} {
+    if {![regexp -line "^ +$y +(\[0-9\]+) +(\[a-z\]+) +(\[a-z\]+)$" $output -> gates left right]} {
+        return -code error "no line for the row at $y um in the output:\n$output"
+    }
+    return [list $gates $left $right]
+}
+
 # True when two lengths in um agree to 1 nm
 proc near {value expected} {
     return [expr {abs($value - $expected) <= 0.001}]
@@ -75,7 +83,7 @@ test centroid-1.0 {the cases are drawn} -body {
     file delete -force $cases
     exec $python $drawer $cases 2>@1
     lsort [lmap path [glob -directory $cases *.gds] {file rootname [file tail $path]}]
-} -result {a_worse b_worse centred garbled moved no_gate no_rail no_units one_group}
+} -result {a_worse b_worse centred garbled inner_dummy moved no_gate no_left no_rail no_right no_units one_group}
 
 # ----------------------------------------------------------------------------
 # Results
@@ -168,6 +176,76 @@ test centroid-5.7 {an unknown argument fails} -body {
 test centroid-5.8 {a missing rail option fails} -body {
     refusal centred --gate G
 } -match glob -result {2 0 {*error: the following arguments are required: --rail}}
+
+test centroid-5.9 {a dummy count without its value fails} -body {
+    refusal centred --gate G --rail VSS --dummies
+} -match glob -result {2 0 {*error: argument --dummies: expected one argument}}
+
+test centroid-5.10 {a negative dummy count fails} -body {
+    refusal centred --gate G --rail VSS --dummies -1
+} -match glob -result {2 0 {*error: argument --dummies: '-1' is not a whole number*}}
+
+test centroid-5.11 {a dummy count that is not a number fails} -body {
+    refusal centred --gate G --rail VSS --dummies two
+} -match glob -result {2 0 {*error: argument --dummies: 'two' is not a whole number*}}
+
+test centroid-5.12 {a fractional dummy count fails} -body {
+    refusal centred --gate G --rail VSS --dummies 2.5
+} -match glob -result {2 0 {*error: argument --dummies: '2.5' is not a whole number*}}
+
+# ----------------------------------------------------------------------------
+# Dummies
+# ----------------------------------------------------------------------------
+
+# Each array is a single row at y = 0.5 um. The units stay centred, so only
+# the dummies can fail these cases.
+test centroid-6.0 {a row without its left end dummy fails} -body {
+    lassign [run_check no_left --gate G --rail VSS] status output
+    list $status [last_line $output] [row_ends $output 0.5000] \
+        [regexp -line {^row at y = 0.5000 um has no dummy at its left end$} $output] \
+        [regexp {right end} $output] [near [worst_offset $output] 0.0]
+} -result {1 {CENTROID FAIL} {7 missing dummy} 1 0 1}
+
+test centroid-6.1 {a row without its right end dummy fails} -body {
+    lassign [run_check no_right --gate G --rail VSS] status output
+    list $status [last_line $output] [row_ends $output 0.5000] \
+        [regexp -line {^row at y = 0.5000 um has no dummy at its right end$} $output] \
+        [regexp {left end} $output] [near [worst_offset $output] 0.0]
+} -result {1 {CENTROID FAIL} {7 dummy missing} 1 0 1}
+
+test centroid-6.2 {a row with both end dummies passes} -body {
+    lassign [run_check centred --gate G --rail VSS] status output
+    list $status [last_line $output] [row_ends $output 0.5000] [regexp {expected} $output]
+} -result {0 {CENTROID PASS} {8 dummy dummy} 0}
+
+test centroid-6.3 {the centred array passes with its own dummy count} -body {
+    lassign [run_check centred --gate G --rail VSS --dummies 2] status output
+    list $status [last_line $output] [regexp -line {^dummies = 2, expected 2$} $output]
+} -result {0 {CENTROID PASS} 1}
+
+test centroid-6.4 {a spare slot's dummy counts with the end dummies} -body {
+    lassign [run_check inner_dummy --gate G --rail VSS --dummies 3] status output
+    list $status [last_line $output] [row_ends $output 0.5000]
+} -result {0 {CENTROID PASS} {9 dummy dummy}}
+
+# The centred array is inner_dummy without the dummy in its spare slot.
+test centroid-6.5 {one dummy fewer than expected fails} -body {
+    lassign [run_check centred --gate G --rail VSS --dummies 3] status output
+    list $status [last_line $output] [row_ends $output 0.5000] \
+        [regexp -line {^2 dummies on 'VSS' where 3 are expected$} $output]
+} -result {1 {CENTROID FAIL} {8 dummy dummy} 1}
+
+test centroid-6.6 {one dummy more than expected fails} -body {
+    lassign [run_check inner_dummy --gate G --rail VSS --dummies 2] status output
+    list $status [last_line $output] \
+        [regexp -line {^3 dummies on 'VSS' where 2 are expected$} $output]
+} -result {1 {CENTROID FAIL} 1}
+
+test centroid-6.7 {a missing end dummy fails with the count given too} -body {
+    lassign [run_check no_left --gate G --rail VSS --dummies 1] status output
+    list $status [last_line $output] [regexp {where 1 are expected} $output] \
+        [regexp -line {^row at y = 0.5000 um has no dummy at its left end$} $output]
+} -result {1 {CENTROID FAIL} 0 1}
 
 # ----------------------------------------------------------------------------
 # Summary

@@ -82,7 +82,9 @@ def draw_dummy(drawing):
 
 
 # Draws units in the given slots, each slot holding a group name or None.
-def draw_array(name, slots, gate_label="G", rail_label="VSS", gate_on_metal=True):
+# Dummies go at both ends of the row unless left out, and in the spare slots.
+def draw_array(name, slots, gate_label="G", rail_label="VSS", gate_on_metal=True,
+               left_dummy=True, right_dummy=True, spare_dummies=()):
     drawing = Drawing(name)
     unit = draw_unit(drawing)
     dummy = draw_dummy(drawing)
@@ -98,8 +100,12 @@ def draw_array(name, slots, gate_label="G", rail_label="VSS", gate_on_metal=True
         level = STRIP_BASE + groups.index(group) * STRIP_STEP
         drawing.box(drawing.top, "metal1", x + 1120, 630, x + 1380, level + STRIP_HEIGHT)
         drawing.box(drawing.top, "via1", x + 1150, level + 50, x + 1350, level + 250)
-    drawing.place(dummy, -PITCH)
-    drawing.place(dummy, right)
+    if left_dummy:
+        drawing.place(dummy, -PITCH)
+    if right_dummy:
+        drawing.place(dummy, right)
+    for slot in spare_dummies:
+        drawing.place(dummy, slot * PITCH)
 
     # Group strips
     for index, group in enumerate(groups):
@@ -133,14 +139,17 @@ A_WORSE  = ["B", "B", "B", "B", "A", "A"]
 B_WORSE  = ["A", "A", "A", "A", "B", "B"]
 
 CASES = {
-    "centred":  dict(slots=CENTRED),
-    "moved":    dict(slots=MOVED),
-    "a_worse":  dict(slots=A_WORSE),
-    "b_worse":  dict(slots=B_WORSE),
-    "no_gate":  dict(slots=CENTRED, gate_label=None),
-    "no_rail":  dict(slots=CENTRED, rail_label=None),
-    "no_units": dict(slots=CENTRED, gate_on_metal=False),
-    "one_group": dict(slots=["A", "A", "A", "A"]),
+    "centred":     dict(slots=CENTRED),
+    "moved":       dict(slots=MOVED),
+    "a_worse":     dict(slots=A_WORSE),
+    "b_worse":     dict(slots=B_WORSE),
+    "no_gate":     dict(slots=CENTRED, gate_label=None),
+    "no_rail":     dict(slots=CENTRED, rail_label=None),
+    "no_units":    dict(slots=CENTRED, gate_on_metal=False),
+    "one_group":   dict(slots=["A", "A", "A", "A"]),
+    "no_left":     dict(slots=CENTRED, left_dummy=False),
+    "no_right":    dict(slots=CENTRED, right_dummy=False),
+    "inner_dummy": dict(slots=CENTRED, spare_dummies=[6]),
 }
 
 
