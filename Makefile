@@ -12,7 +12,14 @@ CHANNEL_CELLS := bias dac_array switch_dac switch_steer source_mirror_ring switc
                  amp_source polarity_mirror_ring sink_mirror_ring amp_sink hbridge_gate \
                  hbridge_pmos hbridge_nmos park_source park_sink control
 
-.PHONY: all layout netlist signoff test doc clean
+# Guard rings of the channel: the H-bridge and shorting switches in double
+# rings, the output mirrors and their cascodes in single rings
+RING_RULES := --double E1 --double E2 \
+              --single pmos:source_mirror_ring/G --single pmos:source_mirror_ring/CAS \
+              --single nmos:sink_mirror_ring/G --single nmos:sink_mirror_ring/CAS \
+              --single pmos:polarity_mirror_ring/G
+
+.PHONY: all layout netlist rings print-ring-rules signoff test doc clean
 
 all: signoff
 
@@ -57,10 +64,23 @@ build:
 	mkdir -p build
 
 # ----------------------------------------------------------------------------
+# Guard rings
+# ----------------------------------------------------------------------------
+
+# The check reads the drawn channel's GDS and prints every device it judged.
+rings: build/channel.done
+	$(PYTHON_EXE) checks/guard_rings.py build/gds/stim_channel.gds --cell stim_channel $(RING_RULES) \
+	    >build/channel/guard_rings.log 2>&1 || { tail -20 build/channel/guard_rings.log; exit 1; }
+	tail -2 build/channel/guard_rings.log
+
+print-ring-rules:
+	@echo $(RING_RULES)
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: layout netlist
+signoff: layout netlist rings
 	signoff run signoff/primitives.toml
 	signoff run signoff/stim_channel.toml
 

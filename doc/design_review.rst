@@ -12,7 +12,7 @@ The plan (architecture) carries each fix in the section that the table names.
 
 The primitive library is built and signed off by ``signoff run signoff/primitives.toml``.
 The channel's schematic channel/stim_channel.spice, its benches and the calibration routine calibrate/calibrate.tcl are built, and ``signoff run signoff/stim_channel.toml`` holds every row of the specification to the schematic.
-The channel's layout and the guard-ring check are not built yet, and each is pending on the project's pending list.
+The channel's layout is drawn, and the guard-ring check ``checks/guard_rings.py`` reads its GDS in every CI run (the channel layout note, section 4).
 The last column names the project's notes by their titles, DAC linearity of the stimulator channel (the linearity note), Channel runs (the channel runs note) and Conveyor mirrors (the conveyor mirrors note).
 
 Table 1 gives the findings in the order of the design review.
@@ -62,7 +62,7 @@ Table 1 gives the findings in the order of the design review.
      - Risk that no row of the specification covers.
      - Every device with diffusion on E1 or E2 lies in a double ring. An NMOS has a p+ inner ring and an NWell outer ring, and a PMOS has the reverse. The guard-ring check requires both rings (architecture, sections 7 and 8).
      - The guard-ring check, and the fault output_guard_removed, which must fail it.
-     - Not built. The guard-ring check and the channel layout do not exist yet.
+     - Built. ``make rings`` runs the guard-ring check on the drawn channel in CI. It judged 777 devices in 12 closed rings and passed all of them: 57 fingers of SA, SC, SS, HV and HG in double rings of the right order, and 720 fingers of the output mirrors and cascodes in single rings. The fault output_guard_removed draws the H-bridge without rings, and the check then fails all 57 (the channel layout note, section 4). Its tests are tests/guard_rings.test and tests/guard_ring_layouts.tcl.
    * - 7
      - At code 1 each half starts from zero current. The source edge loses about 1.3 % of the phase charge and the sink edge about 0.5 %, so about 0.8 % remains after the full-scale trim.
      - Risk with no binding row.

@@ -90,7 +90,10 @@ Option           Legal values                                    Default
 
 Exactly one of ``-box`` and ``-around`` is given. A second ring is of the
 other type. An ntap ring fills its hole with NWell, so it is refused around
-an NMOS cell.
+an NMOS cell. When the enclosed cell has a port of the inner ring's rail, a
+strap on that port's metal runs straight out to the nearest side of the ring
+and drops to its Metal1 through vias, so the ring is tied to its rail by
+metal and not only through the substrate or the well.
 
 Mirror arrays
 -------------
@@ -163,6 +166,12 @@ Option               Legal values                                    Default
 ``-ring``            0, 1 or 2 guard rings around the switches,      0
                      drivers outside
 ===================  ==============================================  ========
+
+With ``-type gate`` and a ring, the PMOS row lies in a closed NWell-tie ring
+of its own inside the rings, so each PMOS has the NWell ties innermost and
+the substrate ties outside them, as each NMOS has the reverse. The drain
+straps cross the bottom side of that ring on Metal1, and the side has
+contacts between them.
 
 doc/switch_sizing.rst gives the sizes of the H-bridge, DAC and trim switches
 and their simulated voltage drops.

@@ -73,6 +73,46 @@ proc aalvo::ring_well {hole outer filled} {
     rect nwell $x2 $y1 $X2 $y2
 }
 
+# Strap from a port of the enclosed cell straight out to the middle of the
+# ring side nearest to it, on the port's own metal, with vias down to the
+# ring's Metal1.
+proc aalvo::ring_tie {entry hole width} {
+    lassign $entry port layer px1 py1 px2 py2
+    lassign $hole hx1 hy1 hx2 hy2
+    set half [expr {$width / 2}]
+    set sides [list \
+        left   [expr {$px1 - $hx1}] \
+        right  [expr {$hx2 - $px2}] \
+        bottom [expr {$py1 - $hy1}] \
+        top    [expr {$hy2 - $py2}]]
+    set side left
+    foreach {name distance} $sides {
+        if {$distance < [dict get $sides $side]} {
+            set side $name
+        }
+    }
+    switch $side {
+        left   {set x [expr {$hx1 - $half}]; set y [expr {($py1 + $py2) / 2}]; set strap [list $x $py1 $px2 $py2]}
+        right  {set x [expr {$hx2 + $half}]; set y [expr {($py1 + $py2) / 2}]; set strap [list $px1 $py1 $x $py2]}
+        bottom {set x [expr {($px1 + $px2) / 2}]; set y [expr {$hy1 - $half}]; set strap [list $px1 $y $px2 $py2]}
+        top    {set x [expr {($px1 + $px2) / 2}]; set y [expr {$hy2 + $half}]; set strap [list $px1 $py1 $px2 $y]}
+    }
+    set along [expr {$side in {left right} ? "v" : "h"}]
+    set across [expr {$side in {left right} ? "h" : "v"}]
+    rect $layer {*}$strap
+    switch $layer {
+        m1 {}
+        m2 {via 1 $x $y $along $across}
+        m3 {
+            via 1 $x $y $along $across
+            via 2 $x $y $across $across
+            set pad [expr {([rule via] + 2 * [rule via_enclose]) * 2 / 3}]
+            rect m2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+        default {error "aalvo::guard_ring: port $port is on $layer; a ring ties to Metal1 to Metal3 only"}
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Generator
 # ----------------------------------------------------------------------------
@@ -137,6 +177,7 @@ proc aalvo::guard_ring {name args} {
     set hole [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
     set gap [expr {[rule nwell_enclose_hv] + [rule nwell_space_hv]}]
     set kind $type
+    set inner $hole
     for {set ring 1} {$ring <= $rings} {incr ring} {
         set outer [tap_ring $kind {*}$hole $width_nm]
         if {$kind eq "ntap"} {
@@ -150,6 +191,13 @@ proc aalvo::guard_ring {name args} {
         lassign $outer ox1 oy1 ox2 oy2
         set hole [list [expr {$ox1 - $gap}] [expr {$oy1 - $gap}] [expr {$ox2 + $gap}] [expr {$oy2 + $gap}]]
         set kind $ring_layers($kind,other)
+    }
+
+    # The inner ring reaches the enclosed cell's rail by metal, not only
+    # through the substrate or the well.
+    set rail [lsearch -index 0 -inline $content $ring_layers($type,net)]
+    if {$rail ne ""} {
+        ring_tie $rail $inner $width_nm
     }
     return [end_cell $name]
 }

@@ -29,6 +29,7 @@ set aalvo::switch_geometry {
     vss_spine           200
     vdd_spine           650
     ring_width          420
+    pmos_ring_gap       600
 }
 
 proc aalvo::switch_value {name} {
@@ -135,6 +136,42 @@ proc aalvo::switch_inverter {x0 y0 leaves rows} {
         rect m1 [expr {$output - $half}] [expr {$y0 + 20}] [expr {$output + $half}] [expr {$pmos_top - 20}]
     }
     return [list $input_x $input_y $output $via_y]
+}
+
+# NWell-tie ring of a transmission gate's PMOS row, from x = 0 to right,
+# its bottom side centred on bottom and its top side on top. Each column's
+# drain strap crosses the bottom side on Metal1, so that side has contacts
+# only between the straps, given as low high pairs.
+proc aalvo::pmos_tie_ring {right bottom top straps} {
+    set width [rule tap_width]
+    set half [expr {$width / 2}]
+    set enclose [rule diff_contact_enclose]
+    set cap [rule metal1_endcap]
+    set tap [layer pmos tap]
+    set contact [layer pmos tapcontact]
+
+    # Top side, sides and bottom diffusion
+    tie_strip pmos 0 $right $top
+    rect $tap 0 [expr {$bottom - $half}] $right [expr {$bottom + $half}]
+    foreach x1 [list 0 [expr {$right - $width}]] {
+        set x2 [expr {$x1 + $width}]
+        rect $tap $x1 [expr {$bottom - $half}] $x2 [expr {$top + $half}]
+        set y1 [expr {$bottom - $half + $enclose}]
+        set y2 [expr {$top + $half - $enclose}]
+        rect $contact [expr {$x1 + $enclose}] $y1 [expr {$x2 - $enclose}] $y2
+        rect m1 [expr {$x1 + $enclose}] [expr {$y1 - $cap}] [expr {$x2 - $enclose}] [expr {$y2 + $cap}]
+    }
+
+    # Bottom contacts clear of the drain straps
+    set keep [expr {[rule metal1_space] + $cap}]
+    set start [expr {$width + $keep}]
+    foreach {low high} [concat $straps [list $right $right]] {
+        set stop [expr {min($low - $keep, $right - $width - $keep)}]
+        if {$stop - $start >= 2 * [rule contact]} {
+            contact_row $contact $start $stop $bottom
+        }
+        set start [expr {$high + $keep}]
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -251,7 +288,16 @@ proc aalvo::switch_array {name args} {
     tie_strip $main 0 $block_right -740
     port $block $body m1 20 -820 420 -660
     set pmos_bottom [expr {$main_wf + [switch_value nwell_to_nmos] + [rule nwell_enclose_hv]}]
+
+    # A ringed transmission gate's PMOS row sits in a closed NWell-tie ring
+    # of its own, so that the PMOS too has its well's ties innermost.
+    set pmos_ring [expr {$type eq "gate" && $ring > 0}]
+    if {$pmos_ring} {
+        set pmos_ring_y [expr {$pmos_bottom + [rule tap_width] / 2}]
+        set pmos_bottom [expr {$pmos_bottom + [rule tap_width] + [switch_value pmos_ring_gap]}]
+    }
     set routes {}
+    set drain_straps {}
     foreach column $columns index [lsearch -all $columns *] {
         dict with column {}
         set gate_x [expr {$type eq "pmos" ? $inverted : $buffered}]
@@ -267,6 +313,7 @@ proc aalvo::switch_array {name args} {
             set low [expr {min([lindex $drains 0], [lindex $pmos_drains 0]) - $half}]
             set high [expr {max([lindex $drains end], [lindex $pmos_drains end]) + $half}]
             set b_box [list $low [expr {$main_wf + 200}] $high [expr {$pmos_bottom - 200}]]
+            lappend drain_straps $low $high
             rect m1 {*}$b_box
             set pmos_strap_y [expr {$pmos_bottom + $pmos_wf + 330}]
             foreach x $sources {
@@ -285,10 +332,19 @@ proc aalvo::switch_array {name args} {
     if {$type eq "pmos"} {
         well pmos 0 -890 $block_right $main_wf
     }
-    if {$type eq "gate"} {
+    if {$type eq "gate" && !$pmos_ring} {
         set tie_y [expr {$pmos_bottom + $pmos_wf + 740}]
         tie_strip pmos 0 $block_right $tie_y
         well pmos 0 $pmos_bottom $block_right [expr {$tie_y + 150}]
+        port $block VDD m1 20 [expr {$tie_y - 80}] 420 [expr {$tie_y + 80}]
+    }
+    if {$pmos_ring} {
+        set tie_y [expr {$pmos_bottom + $pmos_wf + 740}]
+        set ring_right [expr {$block_right + [switch_value pmos_ring_gap]}]
+        pmos_tie_ring $ring_right $pmos_ring_y $tie_y $drain_straps
+        set grow [rule nwell_enclose_hv]
+        set half [expr {[rule tap_width] / 2}]
+        rect nwell [expr {-$grow}] [expr {$pmos_ring_y - $half - $grow}] [expr {$ring_right + $grow}] [expr {$tie_y + $half + $grow}]
         port $block VDD m1 20 [expr {$tie_y - 80}] 420 [expr {$tie_y + 80}]
     }
     end_cell $block
