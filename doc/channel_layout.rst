@@ -133,7 +133,72 @@ That is about 4 fC, the charge that 1 fF would couple from a 3.6 V edge, and the
 Labelling the supply and electrode pins beside the H-bridge did not move it: the same run with that change alone gave settling 100 us, ripple 18.2 % and rail_excursion 0.504 V at ff_cold_high, and took 34.5 minutes with its retries.
 Separating STEER_A and STEER_C cut their coupling from 72 fF to 9.2 fF in the extraction of commit 4874c20, which has not been simulated yet.
 
-4 Open work
+4 Guard rings
+-------------
+
+Every device with diffusion on E1 or E2 must lie in a double guard ring, and every output mirror and cascode device in a single ring.
+``make rings`` runs the guard-ring check, checks/guard_rings.py, on the drawn channel's GDS in every CI run.
+The check reads the drawn shapes alone: a closed ring is a piece of tap diffusion with a hole, a substrate tie being diffusion in pSD outside NWell and an NWell tie diffusion in NWell without pSD.
+A device's rings are the closed rings whose holes hold it, innermost first.
+An NMOS needs a substrate-tie ring innermost, and a PMOS an NWell-tie ring.
+A double ring also needs the next ring out to be of the other type.
+Each ring must carry contacts on all four sides and reach its rail (VSS for substrate ties, VDD for NWell ties) through its contacts and metal, without counting the substrate or the well as a connection.
+The check prints every device it judged with its verdict and exits 1 on any miss, or 2 on input that it cannot read or a rule that picks no device.
+
+The rules below are those of the Makefile (RING_RULES).
+Nets inside a cell are named by the cell's own port labels, written CELL/LABEL.
+
+.. list-table:: Table 4. Guard-ring rules of the channel and the devices each picked on commit e7b01a3
+   :header-rows: 1
+   :widths: 30 30 14 26
+
+   * - Rule
+     - Devices
+     - Fingers
+     - Rings
+   * - ``--double E1``
+     - source or drain on E1 (SA, SC and SS)
+     - 48
+     - substrate tie inside NWell tie for NMOS, the reverse for PMOS
+   * - ``--double E2``
+     - source or drain on E2 (HV and HG; SS is counted under E1)
+     - 9
+     - as above
+   * - ``--single pmos:source_mirror_ring/G``
+     - PMOS gated by XP (MXP, MOP and the trim groups)
+     - 382
+     - NWell tie
+   * - ``--single pmos:source_mirror_ring/CAS``
+     - PMOS gated by CASP (MCP)
+     - 288
+     - NWell tie
+   * - ``--single nmos:sink_mirror_ring/G``
+     - NMOS gated by XN (MXN and MON)
+     - 22
+     - substrate tie
+   * - ``--single nmos:sink_mirror_ring/CAS``
+     - NMOS gated by CASN (MCN)
+     - 20
+     - substrate tie
+   * - ``--single pmos:polarity_mirror_ring/G``
+     - PMOS gated by PIN (the polarity mirror)
+     - 8
+     - NWell tie
+
+On commit e7b01a3 the check found 12 closed rings and passed all 777 devices.
+Each count equals the fingers of the same devices in the cells' schematics, which tests/guard_ring_layouts.tcl counts again.
+Two of the generators had to change first.
+The transmission gates of hbridge_gate had their PMOS row inside the substrate-tie ring with only a strip of NWell ties above it, so the 24 PMOS on E1 missed.
+A ringed transmission gate now draws a closed NWell-tie ring around its PMOS row.
+The mirrors' rings, and the inner rings of ring_nmos_double and ring_pmos_double, reached their rail only through the substrate or the well, so all 720 mirror fingers missed.
+Each inner ring is now strapped to the enclosed cell's own rail port.
+Every cell still passes DRC and LVS in ``signoff run signoff/primitives.toml``.
+hbridge_gate grew from 1,666 um2 to 1,728 um2, the other cells kept their areas, and the channel kept its bounding box of 83,554 um2.
+
+The fault output_guard_removed draws the H-bridge and shorting switches without rings.
+In a copy of the project with its patch applied, the check failed all 57 electrode fingers.
+
+5 Open work
 -----------
 
 The rows go onto the extraction in CI once the following are mended:

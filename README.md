@@ -8,7 +8,7 @@ On a fresh machine of the project's kind, two commands do everything from the pr
 
 | Command | What it does |
 |---|---|
-| `make` | draws every layout from source with Magic, extracts the channel, signs the cells off with `signoff run signoff/primitives.toml` and the channel with `signoff run signoff/stim_channel.toml` |
+| `make` | draws every layout from source with Magic, extracts the channel, runs the guard-ring check on it, signs the cells off with `signoff run signoff/primitives.toml` and the channel with `signoff run signoff/stim_channel.toml` |
 | `make test` | draws the layouts if needed, extracts the primitive cells with `signoff run signoff/primitives.toml --only pex` for the hand-calculation tests, and runs every test file under tests/; a case listed in tests/misses that fails is printed as a known miss and does not fail the run |
 
 `bash .ci/run` is the continuous-integration job. It installs the Debian packages it needs, runs both commands above, prints the pending list and the time of each step, and fails when sign-off fails.
@@ -46,7 +46,7 @@ cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-
 
 ## 3 Channel
 
-channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer, the parking switches park_source and park_sink, the bias, the two conveyor amplifiers amp_source and amp_sink with their MIM compensation, and the control logic with its delay chains, cells/control.spice, built from the logic gate cells. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. channel/layout.tcl draws the channel cell stim_channel from the signed-off cells with aalvo::block, wired from this schematic, and `make layout` builds it after the cells. `make netlist` extracts it with resistance and capacitance and merges each device's fingers with channel/fingers.py into build/channel/stim_channel_rc.spice. The layout passes DRC, LVS and extraction, but signoff/stim_channel.toml does not name it yet, because the benches on its extraction take about twice CI's time and four rows miss on it (doc/channel_layout.rst). `signoff run signoff/stim_channel.toml` therefore holds every row of the specification to the schematic, and each row stays on the pending list.
+channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer, the parking switches park_source and park_sink, the bias, the two conveyor amplifiers amp_source and amp_sink with their MIM compensation, and the control logic with its delay chains, cells/control.spice, built from the logic gate cells. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. channel/layout.tcl draws the channel cell stim_channel from the signed-off cells with aalvo::block, wired from this schematic, and `make layout` builds it after the cells. `make netlist` extracts it with resistance and capacitance and merges each device's fingers with channel/fingers.py into build/channel/stim_channel_rc.spice. The layout passes DRC, LVS and extraction, but signoff/stim_channel.toml does not name it yet, because the benches on its extraction take about twice CI's time and four rows miss on it (doc/channel_layout.rst). `signoff run signoff/stim_channel.toml` therefore holds every row of the specification to the schematic, and each row stays on the pending list. `make rings` runs checks/guard_rings.py on the drawn channel: every device with diffusion on E1 or E2 must lie in a closed double guard ring of its type's order, and every output mirror and cascode device in a closed single ring, each ring contacted on all sides and tied to its rail by metal (doc/channel_layout.rst, section 4).
 
 The benches in benches/ print the figures that the rows name. Every channel bench includes benches/hookup.spice, which instantiates the channel with its supply, reference, codes, trims and electrode and sets the edge timing, and most include benches/pulse_train.spice, the standard pulse. They start from the idle channel's operating point with SHORT high.
 
@@ -68,7 +68,7 @@ The calibration routine drives one ngspice process in pipe mode. It measures tri
 | channel | the channel's schematic, its layout script, the landing finder and the finger merge of its extraction |
 | calibrate | the calibration routine |
 | benches | ngspice decks that signoff runs on the extracted cells |
-| checks | the project's own checks, such as the common-centroid check |
+| checks | the project's own checks: the common-centroid check of the mirror arrays and the guard-ring check of the channel |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | test files, their cases and planted test bugs |
 | doc | the primitives datasheet, the design review table, the channel's notes and runs, and the channel floorplan with its sketch generator |
@@ -82,7 +82,7 @@ The project uses the tools below. Those marked as part of the machine come with 
 | signoff | the project's sign-off: DRC, LVS, extraction, benches over corners and Monte Carlo | part of the machine |
 | Magic 8.3 | layout generation and extraction | part of the machine |
 | Netgen | LVS inside signoff | part of the machine |
-| KLayout and its Python module | the kit's DRC deck inside signoff, the centroid check, and the cell pictures and floorplan sketch of the datasheet | part of the machine |
+| KLayout and its Python module | the kit's DRC deck inside signoff, the centroid and guard-ring checks, and the cell pictures and floorplan sketch of the datasheet | part of the machine |
 | ngspice 45 | simulation of the benches | part of the machine |
 | IHP SG13G2 kit (ihp-sg13g2 under $PDK_ROOT) | devices, rules and models | part of the machine |
 | Tcl 8.6 with tcltest | tests | Debian package tcl |
