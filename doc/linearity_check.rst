@@ -346,3 +346,44 @@ The transient figures came from the command below on commit 2fc1812, whose schem
 The two benches differ by at most 0.0007 LSB, about 4.5 nA, against limits of 0.5 LSB.
 Code by code at tt, a run by second-order Gear read every current within 1 nA of the operating points', except cathodic code 0, which it read 1.5 nA, 2e-4 LSB, higher: the small currents still creep 4 us after the change of phase.
 The five corners took 41 s of wall time in that command, with the five runs in parallel, against 78 s of one core for the operating-point bench at tt alone.
+
+
+9 Dropped DAC unit
+------------------
+
+The fault dac_unit_dropped, tests/cases/faults/dac_unit_dropped.patch, leaves the first B3 mirror unit in the middle row of dac_array as a dummy and narrows XMB3 in cells/dac_array.spice from 16 um to 14 um.
+B3 then keeps 7 of its 8 mirror units, and its cascode keeps all 8.
+LVS of the faulted dac_array passes, so only the specification rows can catch the fault.
+signoff/stim_channel.toml holds it to dnl and signoff/primitives.toml to dac_ratio.
+
+Codes 7 and 8 both give 7 units under the fault.
+With the end-point LSB of 14/15 of a unit, the hand calculation gives a DNL of exactly -1 LSB at code 8, and an INL of +0.5 LSB at code 7 and -0.5 LSB at code 8.
+Table 7 compares it with ``signoff sim signoff/primitives.toml dac_ratio --corner tt`` and ``signoff sim signoff/stim_channel.toml linearity --corner tt`` on two copies of commit 71b9cb5, one with the patch applied, each after ``make layout netlist``.
+
+.. list-table:: Table 7. Figures at tt with and without the fault
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Clean
+     - Faulted
+     - Limit
+   * - dac_ratio.error_lsb
+     - 0.00054 LSB
+     - 0.998 LSB
+     - 0.05 LSB
+   * - linearity.dnl_lsb
+     - 0.00729 LSB
+     - 0.998 LSB
+     - 0.5 LSB
+   * - linearity.inl_lsb
+     - 0.01556 LSB
+     - 0.514 LSB
+     - 0.5 LSB
+
+The faulted DNL is worst at code 8 in both polarities, as calculated.
+The faulted INL lies only just over its limit, and over the 40 Monte Carlo samples at tt it reads 0.452 LSB to 0.578 LSB, so the fault is held to dnl, which reads 0.892 LSB to 1.073 LSB there.
+In ``signoff run signoff/primitives.toml --only faults`` the fault missed dac_ratio at all three corners, 0.9977 LSB to 0.9983 LSB, and the run took 23 s.
+In ``signoff run signoff/stim_channel.toml --only faults`` it missed dnl at all five corners, 0.9975 LSB to 0.9984 LSB.
+That run took 21 min 22 s of wall time on 8 cores, with the three faults of the channel.
+About 20 minutes of it was the clean run of every specification row that signoff makes at ``-j 2`` before it judges the faults, and dac_unit_dropped's own patch, build and dnl runs took 82 s.
