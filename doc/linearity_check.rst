@@ -358,7 +358,7 @@ signoff/stim_channel.toml holds it to dnl and signoff/primitives.toml to dac_rat
 
 Codes 7 and 8 both give 7 units under the fault.
 With the end-point LSB of 14/15 of a unit, the hand calculation gives a DNL of exactly -1 LSB at code 8, and an INL of +0.5 LSB at code 7 and -0.5 LSB at code 8.
-Table 7 compares it with ``signoff sim signoff/primitives.toml dac_ratio --corner tt`` and ``signoff sim signoff/stim_channel.toml linearity --corner tt`` on two copies of commit 71b9cb5, one with the patch applied, each after ``make layout netlist``.
+Table 7 compares it with ``signoff sim signoff/primitives.toml dac_ratio --corner tt`` and ``signoff sim signoff/stim_channel.toml linearity --corner tt`` on two copies of the project at commit 3389f7b, one with the patch applied, each after ``make layout netlist``.
 
 .. list-table:: Table 7. Figures at tt with and without the fault
    :header-rows: 1
@@ -386,4 +386,4 @@ The faulted INL lies only just over its limit, and over the 40 Monte Carlo sampl
 In ``signoff run signoff/primitives.toml --only faults`` the fault missed dac_ratio at all three corners, 0.9977 LSB to 0.9983 LSB, and the run took 23 s.
 In ``signoff run signoff/stim_channel.toml --only faults`` it missed dnl at all five corners, 0.9975 LSB to 0.9984 LSB.
 That run took 21 min 22 s of wall time on 8 cores, with the three faults of the channel.
-About 20 minutes of it was the clean run of every specification row that signoff makes at ``-j 2`` before it judges the faults, and dac_unit_dropped's own patch, build and dnl runs took 82 s.
+About 20 minutes of it was the clean run of every specification row that signoff makes at ``-j 2`` before it judges the faults, and dac_unit_dropped's own patch, build and dnl runs took 82 s of wall time beside the other two faults.
