@@ -169,3 +169,35 @@ The note Output stage between and within phases (the output stage note) gives th
      - Only minimum-length inverters with MOS load capacitors, which need no bias.
      - The states bench's EN falling in a cathodic phase, checked against the Off state.
      - Off is reached at every corner (row switch_states).
+
+4 Layout faults
+---------------
+
+A random draw of 20 layout faults on the primitive library, with a fixed seed, was caught 18 times by DRC or LVS.
+The two that survived sign-off and every test, and the two layout faults that the specification names, are the rows of Table 4.
+Each survivor is now a planted case of the project's own check that must catch it, applied to a copy of the library.
+
+.. list-table:: Table 4. Layout faults and the checks that catch them
+   :header-rows: 1
+   :widths: 18 30 26 26
+
+   * - Fault
+     - Failing case
+     - Test or run that covers it
+     - State
+   * - Ring side removed (draw)
+     - ring_nmos_single with the diffusion and contacts of its ring's left side removed, the Metal1 kept. The ring no longer closes, and DRC, LVS and the centroid tests pass it.
+     - The planted patch tests/cases/ring_side_removed.patch in tests/guard_ring_layouts.tcl, judged by the guard-ring check.
+     - Caught. The check finds no closed ring around either finger and fails the cell.
+   * - End dummy cut (draw)
+     - mirror_min with the gate of one end dummy cut back to its contact landing, the channel gone. The centroid check counted 9 dummies where the generator draws 10, and passed.
+     - The planted patch tests/cases/dummy_gate_cut.patch in tests/centroid_layouts.tcl. The centroid check now takes the count it expects (``--dummies``) and needs a dummy at both ends of every unit row.
+     - Caught by the count. The row ends still hold dummies, because mirror_min's bottom row starts with a spare slot of two dummy fingers.
+   * - output_guard_removed
+     - The H-bridge and shorting switches drawn without their guard rings.
+     - The fault entry in ``signoff/stim_channel.toml``, whose command ``make rings`` must print GUARD RINGS FAIL.
+     - Caught. In a patched copy the check failed all 57 fingers with diffusion on E1 or E2.
+   * - dac_unit_dropped
+     - One of the eight mirror units of B3 left out of the DAC array's centroid as a dummy, with the schematic's B3 at 14 um. LVS passes, so only the rows can catch it.
+     - The fault entries in ``signoff/primitives.toml`` (row dac_ratio) and ``signoff/stim_channel.toml`` (row dnl).
+     - Caught. dac_ratio reads 0.998 LSB at ff_cold_high against 0.05, and dnl reads 0.998 LSB at ff_cold_high against 0.5, on the schematic (the linearity note, section 9).
