@@ -19,7 +19,7 @@ RING_RULES := --double E1 --double E2 \
               --single nmos:sink_mirror_ring/G --single nmos:sink_mirror_ring/CAS \
               --single pmos:polarity_mirror_ring/G
 
-.PHONY: all layout netlist rings print-ring-rules signoff test doc clean
+.PHONY: all layout netlist channel-check rings print-ring-rules signoff test doc clean
 
 all: signoff
 
@@ -60,6 +60,11 @@ build/channel/stim_channel_rc.spice: build/channel.done build/channel/extract.to
 	signoff extract build/channel/extract.toml >build/channel/extract.log 2>&1 || { tail -20 build/channel/extract.log; exit 1; }
 	python3 channel/fingers.py build/extracted/stim_channel.spice $@
 
+# DRC, LVS with pins and sizes, and extraction of the drawn channel, in
+# every CI run while the channel's rows still hold the schematic
+channel-check: build/channel/extract.toml
+	signoff run build/channel/extract.toml --only drc,lvs,pex
+
 build:
 	mkdir -p build
 
@@ -80,7 +85,7 @@ print-ring-rules:
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: layout netlist rings
+signoff: layout netlist channel-check rings
 	signoff run signoff/primitives.toml
 	signoff run signoff/stim_channel.toml
 
