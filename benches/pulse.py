@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pulse.py    settling, ripple and rail excursion from the pulse raw files
+# pulse.py    settling, ripple, edge charge and excursion of pulses
 # ----------------------------------------------------------------------------
 
 import argparse
 import array
 import math
+import operator
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import transient  # noqa: E402
+import channel_nodes  # noqa: E402
+import transient      # noqa: E402
 
 # Cases that benches/pulse.sp writes, and whether each is in compliance at
 # every corner. Full scale into 25 kOhm is not at ss_hot_low, so its
@@ -28,10 +31,18 @@ DECK = "benches/pulse.sp"
 SETTLE_BAND    = 0.01
 FINAL_WINDOW   = 5e-6
 RIPPLE_WINDOW  = 50e-6
+HIGH_TOLERANCE = 1e-3
+CHECK_STOP     = "1u"
 CURRENT        = "i(ve1)"
 
-# Bench nodes that are not channel nodes: the electrode and its inside
-BENCH_NODES = {"v(e1)", "v(e2)", "v(em)", "v(ec)", "v(vdd)", "v(vss)"}
+# Phase switch controls, high for closed
+SWITCHES = {"cathodic": "v(xdut.sc)", "anodic": "v(xdut.sa)"}
+
+# Bench nodes that are not channel nodes: the electrode and its inside.
+# On an extraction the pieces of E1 and E2 inside the channel are the
+# electrode's too.
+BENCH_NODES     = {"v(e1)", "v(e2)", "v(em)", "v(ec)", "v(vdd)", "v(vss)"}
+ELECTRODE_PIECE = re.compile(r"v\(xdut\.e[12]__")
 
 
 class RawError(Exception):
@@ -45,21 +56,22 @@ class RawError(Exception):
 def read_raw(path):
     """Vectors of an ngspice raw file, binary or ASCII, real only."""
     try:
-        with open(path, "rb") as handle:
-            data = handle.read()
+        handle = open(path, "rb")
     except OSError as error:
         raise RawError(f"{path}: cannot read: {error.strerror}")
+    with handle:
+        return parse_raw(path, handle)
 
+
+def parse_raw(path, handle):
     header = {}
     names = []
     kinds = []
-    position = 0
     while True:
-        end = data.find(b"\n", position)
-        if end < 0:
+        raw_line = handle.readline()
+        if not raw_line.endswith(b"\n"):
             raise RawError(f"{path}: no Binary: or Values: section")
-        line = data[position:end].decode("ascii", "replace")
-        position = end + 1
+        line = raw_line[:-1].decode("ascii", "replace")
         if line.startswith("Binary:") or line.startswith("Values:"):
             body = line.split(":")[0]
             break
@@ -84,18 +96,19 @@ def read_raw(path):
     if count != len(names) or count < 2 or points < 2:
         raise RawError(f"{path}: {len(names)} variables listed, {count} declared, {points} points")
 
+    # An extraction's raw file holds thousands of vectors, so the binary
+    # body is read into one array and each vector is a view of it.
+    values = array.array("d")
     if body == "Binary":
-        values = array.array("d")
         size = count * points * values.itemsize
-        chunk = data[position:position + size]
-        if len(chunk) != size:
-            raise RawError(f"{path}: {len(chunk)} bytes of data, {size} expected")
-        values.frombytes(chunk)
+        left = os.fstat(handle.fileno()).st_size - handle.tell()
+        if left != size:
+            raise RawError(f"{path}: {left} bytes of data, {size} expected")
+        values.fromfile(handle, count * points)
         if sys.byteorder != "little":
             values.byteswap()
     else:
-        numbers = data[position:].decode("ascii", "replace").split()
-        values = array.array("d")
+        numbers = handle.read().decode("ascii", "replace").split()
         index = 0
         for point in range(points):
             if index >= len(numbers) or not numbers[index].isdigit() or int(numbers[index]) != point:
@@ -110,12 +123,12 @@ def read_raw(path):
                     raise RawError(f"{path}: garbled value '{numbers[index]}'")
                 index += 1
 
+    whole = memoryview(values)
     vectors = {}
     for column, name in enumerate(names):
-        vector = values[column::count]
-        for value in vector:
-            if not math.isfinite(value):
-                raise RawError(f"{path}: {name} holds a value that is not finite")
+        vector = whole[column::count]
+        if not all(map(math.isfinite, vector)):
+            raise RawError(f"{path}: {name} holds a value that is not finite")
         vectors[name] = (vector, kinds[column])
     if names[0] != "time":
         raise RawError(f"{path}: the first variable is {names[0]}, not time")
@@ -130,6 +143,14 @@ def vector(vectors, name, path):
     if name not in vectors:
         raise RawError(f"{path}: no vector {name}")
     return vectors[name][0]
+
+
+def check_probes(vectors, probes, path):
+    """Fails on a probe that the raw file lacks, as ngspice drops an unknown node's .save."""
+    missing = [name for name in probes if name not in vectors]
+    if missing:
+        shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+        raise RawError(f"{path}: {len(missing)} of {len(probes)} probed nodes are not in the raw file: {shown}")
 
 
 # ----------------------------------------------------------------------------
@@ -166,6 +187,26 @@ def intervals(time, signal, level, path, name):
     return found
 
 
+def phase_end(time, signal, start, fall, path, name):
+    """Last sample before the fall at which the input still holds its high level."""
+    inside = [index for index in range(len(time)) if start <= time[index] <= fall]
+    if not inside:
+        raise RawError(f"{path}: {name} holds no sample from {start * 1e6:.3f} us to {fall * 1e6:.3f} us")
+    high = max(signal[index] for index in inside)
+    for index in reversed(inside):
+        if signal[index] >= high - HIGH_TOLERANCE * abs(high):
+            return time[index]
+    raise RawError(f"{path}: {name} never holds its high level")
+
+
+def opening(time, signal, level, after, path, name):
+    """First fall of a switch control through the level after a time."""
+    for moment, rising in crossings(time, signal, level):
+        if not rising and moment > after:
+            return moment
+    raise RawError(f"{path}: {name} does not fall after {after * 1e6:.3f} us")
+
+
 def window(time, signal, start, end):
     """Samples from start to end, with the ends interpolated."""
     points = []
@@ -185,11 +226,15 @@ def window(time, signal, start, end):
     return points
 
 
-def mean(points):
+def integral(points):
     area = 0.0
     for (left, low), (right, high) in zip(points, points[1:]):
         area += (right - left) * (low + high) / 2
-    return area / (points[-1][0] - points[0][0])
+    return area
+
+
+def mean(points):
+    return integral(points) / (points[-1][0] - points[0][0])
 
 
 def settle_time(time, current, start, end):
@@ -229,12 +274,11 @@ def excursion(vectors, path):
     worst = (0.0, None)
     for name, (values, kind) in vectors.items():
         # Inner nodes of the compact models carry a '#' and are no nets
-        if kind != "voltage" or name in BENCH_NODES or "#" in name:
+        if kind != "voltage" or name in BENCH_NODES or ELECTRODE_PIECE.match(name) or "#" in name:
             continue
-        for index, value in enumerate(values):
-            beyond = max(value - supply[index], ground[index] - value)
-            if beyond > worst[0]:
-                worst = (beyond, name)
+        beyond = max(max(map(operator.sub, values, supply)), max(map(operator.sub, ground, values)))
+        if beyond > worst[0]:
+            worst = (beyond, name)
     return worst
 
 
@@ -242,9 +286,11 @@ def excursion(vectors, path):
 # Cases
 # ----------------------------------------------------------------------------
 
-def measure_case(folder, case):
+def measure_case(folder, case, probes=None):
     path = os.path.join(folder, f"pulse_{case}.raw")
     vectors = read_raw(path)
+    if probes is not None:
+        check_probes(vectors, probes, path)
     time = vector(vectors, "time", path)
     current = vector(vectors, CURRENT, path)
     supply = vector(vectors, "v(vdd)", path)
@@ -265,48 +311,86 @@ def measure_case(folder, case):
 
     figures = {}
     rules = CASES[case]
-    for phase, (start, end) in phases.items():
+    for phase, (start, fall) in phases.items():
+        # The window ends before the phase input starts to fall, so that its
+        # edge coupling into E1 counts as edge charge and not as ripple.
+        end = phase_end(time, vector(vectors, f"v({phase})", path), start, fall, path, phase)
+        switch = SWITCHES[phase]
+        opened = opening(time, vector(vectors, switch, path), level, end, path, switch)
         try:
             if rules["settle"]:
                 figures[f"{phase}_settle_us"] = settle_time(time, current, start, end) * 1e6
             if rules["ripple"]:
                 figures[f"{phase}_ripple_pct"] = ripple(time, current, end)
             figures[f"{phase}_current_ua"] = mean(window(time, current, end - FINAL_WINDOW, end)) * 1e6
+
+            # The whole E1 current, not its step from the phase current, so
+            # the charge that the phase still delivers until its switch opens
+            # counts too.
+            figures[f"{phase}_edge_charge_fc"] = integral(window(time, current, end, opened)) * 1e15
         except RawError as error:
             raise RawError(f"{path}: {phase}: {error}")
     figures["excursion_v"], node = excursion(vectors, path)
     return figures, node
 
 
-def simulate(folder, cases):
-    """Runs each case in its own ngspice, with the runner's retries."""
-    root = os.getcwd()
-    text = transient.deck(os.path.join(root, DECK), root)
-    for case in cases:
-        rules = CASES[case]
-        control = (f".control\nset num_threads = 1\nset filetype = binary\n"
-                   f"tran 50n {rules['stop']} 0 50n\nwrite pulse_{case}.raw\n.endc\n.end\n")
-        settings = f".param code = {rules['code']}\n.param load = {rules['load']}\n"
-        circuit = text.split(".control", 1)[0]
-        for note in transient.run(circuit + settings + control, folder, f"pulse_{case}")[1]:
-            print(f"pulse.py: {note}")
+def run_case(folder, case, circuit, stop=None):
+    """Runs one case in its own ngspice, with the runner's retries."""
+    rules = CASES[case]
+    control = (f".control\nset num_threads = 1\nset filetype = binary\n"
+               f"tran 50n {stop or rules['stop']} 0 50n\nwrite pulse_{case}.raw\n.endc\n.end\n")
+    settings = f".param code = {rules['code']}\n.param load = {rules['load']}\n"
+    for note in transient.run(circuit + settings + control, folder, f"pulse_{case}")[1]:
+        print(f"pulse.py: {note}")
+
+
+def netlist_probes(path):
+    try:
+        probes = channel_nodes.probes(path)
+    except channel_nodes.NetlistError as error:
+        raise RawError(str(error))
+    for name in SWITCHES.values():
+        if name not in probes:
+            raise RawError(f"{path}: no net {name[2:-1]} to probe")
+    return probes
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="pulse bench: runs the cases and measures them")
     parser.add_argument("--raw-folder", help="measure the raw files there, without simulating")
+    parser.add_argument("--netlist", help="with --raw-folder, check the files for every node of this netlist")
     parser.add_argument("--cases", nargs="+", default=list(CASES), choices=list(CASES))
+    parser.add_argument("--check-probes", action="store_true",
+                        help=f"run each case for {CHECK_STOP}s and only check that every probe was saved")
     options = parser.parse_args(arguments)
+    if options.check_probes and options.raw_folder and not options.netlist:
+        parser.error("--check-probes with --raw-folder needs --netlist")
 
-    worst = {"settle_us": None, "ripple_pct": None, "excursion_v": None, "excursion_out_v": None}
+    worst = {"settle_us": None, "ripple_pct": None, "excursion_v": None, "excursion_out_v": None,
+             "edge_charge_fc": None}
     try:
+        probes = None
         if options.raw_folder:
             folder = options.raw_folder
+            if options.netlist:
+                probes = netlist_probes(options.netlist)
         else:
             folder = transient.environment("SIGNOFF_DIR")
-            simulate(folder, options.cases)
+            probes = netlist_probes(transient.environment("SIGNOFF_NETLIST"))
+            root = os.getcwd()
+            circuit = transient.deck(os.path.join(root, DECK), root).split(".control", 1)[0]
+            circuit += "\n".join(channel_nodes.save_lines(probes)) + "\n"
+
         for case in options.cases:
-            figures, node = measure_case(folder, case)
+            if not options.raw_folder:
+                run_case(folder, case, circuit, CHECK_STOP if options.check_probes else None)
+            if options.check_probes:
+                path = os.path.join(folder, f"pulse_{case}.raw")
+                check_probes(read_raw(path), probes, path)
+                print(f"{case}: every one of {len(probes)} probes saved")
+                continue
+
+            figures, node = measure_case(folder, case, probes)
             for name, value in figures.items():
                 print(f"{case}_{name} = {value:.6g}")
             print(f"{case}: largest excursion at {node if node else 'no node'}")
@@ -314,6 +398,9 @@ def main(arguments):
                 kind = name.split("_", 1)[1] if name.startswith(("cathodic_", "anodic_")) else name
                 if kind == "excursion_v" and not CASES[case]["compliant"]:
                     kind = "excursion_out_v"
+                # Edge charge by its magnitude, either sign
+                if kind == "edge_charge_fc":
+                    value = abs(value)
                 if kind in worst and (worst[kind] is None or value > worst[kind]):
                     worst[kind] = value
     except (RawError, transient.RunError) as error:
@@ -323,6 +410,8 @@ def main(arguments):
     for name, value in worst.items():
         if value is not None:
             print(f"{name} = {value:.6g}")
+    if probes is not None:
+        print(f"probe_count = {len(probes)}")
     return 0
 
 

@@ -5,7 +5,6 @@ pulse bench: settling, ripple and rail excursion of the electrode current
 
 .include $ROOT/benches/hookup.spice
 .include $ROOT/benches/pulse_train.spice
-.include $ROOT/benches/pulse_probes.spice
 
 * Second-order Gear steps of at most 50 ns, so that a ringing loop shows as
 * it would on a real bench instead of being damped by the integrator. The
@@ -16,8 +15,11 @@ pulse bench: settling, ripple and rail excursion of the electrode current
 .options method=gear maxord=2 trtol=1
 
 * One case a run: benches/pulse.py sets code and load and replaces the
-* stop time and the raw file's name for each of its four cases. The two
-* pulses carry the state of the first into the second.
+* stop time and the raw file's name for each of its four cases. It saves
+* every node of the netlist that it runs on, schematic or extraction, and
+* fails when a raw file lacks one, because ngspice drops the .save of an
+* unknown node without an error. The two pulses carry the state of the
+* first into the second.
 .control
 set num_threads = 1
 set filetype    = binary

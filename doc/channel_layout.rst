@@ -130,6 +130,7 @@ Every transient of that run stopped with "Timestep too small" at its first one t
 The step at the end of the window is a glitch of the electrode current as the phase input falls.
 At full scale into 1 kOhm the current drops by about 4 uA within 1.5 ns of the input edge and recovers within another nanosecond, while E2, held at VSS through HG, rises by 11 mV and E1 follows it.
 That is about 4 fC, the charge that 1 fF would couple from a 3.6 V edge, and the window of the ripple and settling measures ends at the middle of that edge, so the glitch falls inside it.
+The window now ends before the input starts to fall, and the charge from there until the phase switch opens is printed as edge_charge_fc (output stage note, section 5); the extraction has not been run with it.
 Labelling the supply and electrode pins beside the H-bridge did not move it: the same run with that change alone gave settling 100 us, ripple 18.2 % and rail_excursion 0.504 V at ff_cold_high, and took 34.5 minutes with its retries.
 Separating STEER_A and STEER_C cut their coupling from 72 fF to 9.2 fF in the extraction of commit 4874c20, which has not been simulated yet.
 

@@ -162,7 +162,7 @@ The note Output stage between and within phases (the output stage note) gives th
      - A rail-to-rail pulse at every cathodic edge.
      - Delay chains for each phase whose decoded taps close HG, HV, SC and PC in order and open them in the reverse order, and SS only once both chains are idle.
      - The rows switch_states and bridge_overlap, the states bench's order_errors and supply_spike_ma, and the planted bug tests/cases/states/sc_early.patch in tests/states.test.
-     - Met on the schematic at every corner: no wrong state, no overlap of HV and HG and no handover out of order, gap charge at most 0.00100 nC and residual at most 0.380 mV (output stage note, Table 6). The planted bug sc_early gives 3 order errors and no wrong state. Pending for the layout.
+     - Met on the schematic at every corner: no wrong state, no overlap of HV and HG and no handover out of order, gap charge at most 0.00100 nC and residual at most 0.380 mV (output stage note, Table 7). The planted bug sc_early gives 3 order errors and no wrong state. Pending for the layout.
    * - 15
      - Current-starved delays stall when EN falls, because their bias goes with it, and the Off state is never reached.
      - E2 floats.

@@ -246,10 +246,21 @@ A charge tolerance (chgtol) of 1 pC cut one calibration transient's time by four
 
 The bench runs four transients at a 50 ns maximum step: two pulses at code 15 into 1 kOhm, two at code 8 into 25 kOhm, one at code 1 into 1 kOhm, and one at code 15 into 25 kOhm, which leaves compliance at ss_hot_low.
 benches/pulse.py measures each from its raw file.
-Settling is the time from the phase's control edge until the E1 current stays within 1 % of its mean over the phase's last 5 us, on the second pulse.
-Ripple is the span of the E1 current over the last 50 us of each phase, in % of its mean.
-Excursion is the largest step past VDD or VSS of any channel net but E1 and E2, over every net that benches/pulse_probes.spice saves.
-Table 5 gives the figures of ``signoff run signoff/stim_channel.toml`` in the clean-clone run of .ci/run on commit cdffba1.
+Each phase is measured in a window that starts where the phase input (ANODIC or CATHODIC) rises through VDD/2 and ends at the last time point at which the input still stands at its high level, within 0.1 %, before it falls.
+Settling is the time from the start of the window until the E1 current stays within 1 % of its mean over the window's last 5 us, on the second pulse.
+Ripple is the span of the E1 current over the window's last 50 us, in % of its mean.
+The edge charge is the integral of the whole E1 current from the end of the window until the phase switch's control (SA or SC) falls through VDD/2.
+It is printed for each case and phase, and as edge_charge_fc, the largest magnitude over the cases, and no row reads it.
+Excursion is the largest step past VDD or VSS of any channel node but E1 and E2.
+
+The bench saves every node of the netlist that it runs on, which it reads from $SIGNOFF_NETLIST with benches/channel_nodes.py at run time.
+On the schematic these are its 135 nets, named down the hierarchy (xdut.xbias.kn1).
+On the extraction they are its 2,673 nodes, every piece of an extracted net included (xdut.xbias_kn1, xdut.vdd__label0xn1344), and the pieces of E1 and E2 count as the electrode.
+ngspice drops the .save of an unknown node without an error, so the bench fails when a raw file lacks any probed node.
+``python3 benches/pulse.py --check-probes`` as the bench's command runs each case for 1 us and checks only that every probe was saved.
+Run so through signoff at tt on the extraction of build/channel/stim_channel_rc.spice, every case saved all 2,678 vectors.
+
+Table 5 gives the figures of ``signoff run signoff/stim_channel.toml`` in the clean-clone run of .ci/run on commit cdffba1, whose window still ended at the middle of the phase input's fall.
 
 .. list-table:: Table 5. Pulse bench on the schematic
    :header-rows: 1
@@ -299,13 +310,40 @@ Over the in-compliance cases the cascode gates CASP and CASN stay at least 0.70 
 Full scale into 25 kOhm, out of compliance at ss_hot_low, drives a cascode gate up to 1.93 V past a rail; it gates nothing.
 One of the 20 transients was run again at a smaller step.
 
+With the window ending before the input's fall, ``signoff sim signoff/stim_channel.toml pulse --corner tt`` on the schematic saved 140 vectors and gave settle_us 0.460, ripple_pct 0.0141, excursion_v 0.206 and excursion_out_v 1.889, the figures of Table 5 to its last digit.
+Table 6 gives the edge charges of that run.
+
+.. list-table:: Table 6. Edge charge at tt on the schematic, fC
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Cathodic
+     - Anodic
+   * - fullscale_1k
+     - 331.9
+     - 942.3
+   * - code8_25k
+     - -54.7
+     - 500.3
+   * - code1_1k
+     - 11.6
+     - 76.6
+   * - fullscale_25k
+     - -118.5
+     - 943.0
+
+At full scale into 1 kOhm, SA opens 18.8 ns after the anodic input starts to fall.
+Over that interval the current falls from 96 uA to about 75 uA in the first 10 ns, and stays near 10 uA for the rest.
+At the end of the cathodic phase the current reverses to about +54 uA within 2 ns of the input's fall and holds there until SC opens 9.7 ns after it, so the cathodic charge has the anodic sign.
+
 6 Switch states
 ---------------
 
 benches/states.sp steps through every state of the switch table, both phases together and EN falling in a cathodic phase.
-Table 6 gives its figures from the same run.
+Table 7 gives its figures from the same run.
 
-.. list-table:: Table 6. Switch-state bench on the schematic
+.. list-table:: Table 7. Switch-state bench on the schematic
    :header-rows: 1
    :widths: 16 12 12 12 14 12 12 12
 
@@ -419,9 +457,9 @@ A stand-alone deck of the two decodes at ff_cold_high gave the node 0.344 V belo
 
 The source loop was run again at tt with the cells amp_source and source_mirror as extracted by ``signoff run signoff/primitives.toml --only pex`` on commit cdffba1, each netlist in place of its cell's schematic in a copy of the channel, and with both together.
 The commands are those of section 2, run on a copy of benches/loop_gain.sp beside copies of channel/ and cells/ in which build/signoff/primitives/netlists/amp_source.spice and source_mirror.spice replace the schematics.
-Table 7 gives the margin in degrees and the unity-gain frequency in MHz.
+Table 8 gives the margin in degrees and the unity-gain frequency in MHz.
 
-.. list-table:: Table 7. Source loop at tt, schematic against extracted cells
+.. list-table:: Table 8. Source loop at tt, schematic against extracted cells
    :header-rows: 1
    :widths: 24 19 19 19 19
 
@@ -455,9 +493,9 @@ The amplifier's wiring adds 47 fF to its mirror node LOAD and 44 fF to STAGE, an
 The mirror's wiring adds 334 fF to the gate node G of MXP and MOP and 445 fF to XMOP, which lowers the crossing at code 1 and parked, where the DAC current alone charges G.
 With both cells extracted the lowest margin is 79.4 degrees, parked, against the 45 degrees asked for.
 Both loops were then run with amp_source, source_mirror, amp_sink and sink_mirror all extracted, in the same way, at tt and at ff_cold_high, where the schematic's margins are lowest.
-Table 8 gives the margins in degrees, with the schematic's from Tables 2 and 3 in brackets.
+Table 9 gives the margins in degrees, with the schematic's from Tables 2 and 3 in brackets.
 
-.. list-table:: Table 8. Both loops with the four cells extracted, margin in degrees
+.. list-table:: Table 9. Both loops with the four cells extracted, margin in degrees
    :header-rows: 1
    :widths: 24 19 19 19 19
 

@@ -74,7 +74,8 @@ proc prepare_case {name patch} {
 }
 
 # Figures of benches/pulse.py for some cases, run on the copy in folder,
-# or only measured from its raw files when simulate is 0
+# or only measured from its raw files when simulate is 0. The measure alone
+# checks the raw files for every node of the copy's netlist too.
 proc run_pulse {folder simulate args} {
     global env root
     set env(SIGNOFF_HEADER)     [file join $folder header.spice]
@@ -83,7 +84,7 @@ proc run_pulse {folder simulate args} {
     set env(SPICE_USERINIT_DIR) [kit_folder]
     set command [list python3 [file join $root benches pulse.py] --cases {*}$args]
     if {!$simulate} {
-        lappend command --raw-folder $folder
+        lappend command --raw-folder $folder --netlist $env(SIGNOFF_NETLIST)
     }
     if {[catch {exec -ignorestderr {*}$command 2>@1} output]} {
         return -code error "pulse.py failed: $output"
@@ -158,11 +159,12 @@ test pulse_bench-1.0 {the clean channel settles and rings within the rows} -body
          [expr {[figure $figures ripple_pct] < $ripple_limit}]
 } -result {1 1}
 
-# The second pulse's anodic phase starts at 440 us and ends at 540 us
+# The second pulse's anodic input crosses VDD/2 at 440.0005 us, and starts
+# to fall at 540.001 us, where the window ends
 test pulse_bench-1.1 {settling and ripple agree with ngspice's own measures} -body {
     set raw [file join $clean pulse_fullscale_1k.raw]
     set first [run_pulse $clean 0 fullscale_1k]
-    set second [ngspice_measures $raw 440e-6 540e-6 xdut.casp]
+    set second [ngspice_measures $raw 440.0005e-6 540.001e-6 xdut.casp]
     set settle [figure $first fullscale_1k_anodic_settle_us]
     set ripple [figure $first fullscale_1k_anodic_ripple_pct]
     list [expr {abs($settle - [dict get $second second_settle_us]) < 0.02 * $settle + 0.005}] \
@@ -176,7 +178,7 @@ test pulse_bench-1.2 {the excursion agrees with ngspice's own measure at its nod
         return -code error "no excursion node in:\n$output"
     }
     regexp -line {^fullscale_1k_excursion_v = (\S+)$} $output -> excursion
-    set second [ngspice_measures [file join $clean pulse_fullscale_1k.raw] 440e-6 540e-6 $node]
+    set second [ngspice_measures [file join $clean pulse_fullscale_1k.raw] 440.0005e-6 540.001e-6 $node]
     set measured [expr {max([dict get $second second_above_v], [dict get $second second_below_v])}]
     expr {abs($excursion - $measured) < 1e-3}
 } -result 1

@@ -14,14 +14,19 @@ import sys
 
 FOLDER = os.path.dirname(os.path.abspath(__file__))
 
-VDD       = 3.3
-EDGE      = 1e-9
-PERIOD    = 320e-6
-START     = 10e-6
-PHASE     = 100e-6
-GAP       = 10e-6
-CURRENT   = 96e-6
-PEAK_STEP = 5e-6
+VDD          = 3.3
+EDGE         = 1e-9
+PERIOD       = 320e-6
+START        = 10e-6
+PHASE        = 100e-6
+GAP          = 10e-6
+CURRENT      = 96e-6
+PEAK_STEP    = 5e-6
+SWITCH_DELAY = 30e-9
+
+# E1 current after each phase input's fall, in fractions of its final value
+# against the time from the middle of the fall
+TURN_OFF = ((0.0, 1.0), (EDGE, 0.0))
 
 # Ripple peaks in quarters of the peak to peak, 5 us apart back from the
 # fall. Their mean is zero over the last 5 us and the last 50 us but over
@@ -108,22 +113,33 @@ def ripple(fall, peak_to_peak):
     return points
 
 
-def current(pulses):
-    """E1 current and its times from [(rise, fall, shape, ripple %)]."""
+def current(pulses, turn_off=TURN_OFF, dip=None):
+    """E1 current and its times from [(rise, fall, shape, ripple %)].
+
+    A dip (time from the fall, factor) scales the current at that one point
+    of every phase.
+    """
     parts = []
     times = []
+    dips = {}
     for rise, fall, (shape, shape_times), percent in pulses:
         final = shape(fall - rise)
         wave = pwl(ripple(fall, abs(final) * percent / 100))
         parts.append((rise, fall, shape, wave, final))
-        times += [rise + x for x in shape_times] + [moment for moment, _ in ripple(fall, 0)] + [fall + EDGE]
+        times += [rise + x for x in shape_times] + [moment for moment, _ in ripple(fall, 0)]
+        times += [fall + offset for offset, _ in turn_off[1:]]
+        if dip:
+            dips[fall + dip[0]] = dip[1]
+            times.append(fall + dip[0])
+    off = pwl(turn_off)
+    length = turn_off[-1][0]
 
     def value(moment):
         for rise, fall, shape, wave, final in parts:
             if rise <= moment <= fall:
-                return shape(moment - rise) + wave(moment)
-            if fall < moment < fall + EDGE:
-                return final * (fall + EDGE - moment) / EDGE
+                return (shape(moment - rise) + wave(moment)) * dips.get(moment, 1.0)
+            if fall < moment < fall + length:
+                return final * off(moment - fall)
         return 0.0
     return value, times
 
@@ -142,7 +158,7 @@ def phases(count):
     return found
 
 
-def pulse_file(shapes, nodes=(), stop=240e-6, anodic_falls=True):
+def pulse_file(shapes, nodes=(), stop=240e-6, anodic_falls=True, turn_off=TURN_OFF, dip=None):
     """Signals of a file from [(cathodic shape, %, anodic shape, %)] per pulse."""
     edges = phases(len(shapes))
     current_pulses = []
@@ -151,13 +167,20 @@ def pulse_file(shapes, nodes=(), stop=240e-6, anodic_falls=True):
         current_pulses.append((edge[2], edge[3], anodic_shape, anodic_ripple))
     cathodic = control([(edge[0], edge[1]) for edge in edges])
     anodic = control([(edge[2], edge[3] if anodic_falls else None) for edge in edges])
-    wave, times = current(current_pulses)
+    wave, times = current(current_pulses, turn_off, dip)
+
+    # Phase switches follow their inputs by SWITCH_DELAY
+    switch_c = control([(edge[0] + SWITCH_DELAY, edge[1] + SWITCH_DELAY) for edge in edges])
+    switch_a = control([(edge[2] + SWITCH_DELAY, edge[3] + SWITCH_DELAY if anodic_falls else None)
+                        for edge in edges])
 
     signals = [
         ("v(vdd)",      "voltage", pwl([(0.0, VDD)]),   []),
         ("v(vss)",      "voltage", pwl([(0.0, 0.0)]),   []),
         ("v(anodic)",   "voltage", pwl(anodic),         [moment for moment, _ in anodic]),
         ("v(cathodic)", "voltage", pwl(cathodic),       [moment for moment, _ in cathodic]),
+        ("v(xdut.sa)",  "voltage", pwl(switch_a),       [moment for moment, _ in switch_a]),
+        ("v(xdut.sc)",  "voltage", pwl(switch_c),       [moment for moment, _ in switch_c]),
     ]
     for name, base, peaks in nodes:
         points = spikes(base, peaks)
@@ -172,12 +195,15 @@ def pulse_file(shapes, nodes=(), stop=240e-6, anodic_falls=True):
 
 
 # Hand file: cathodic 0.5 us late, then tau = 1 us from zero; anodic from
-# 1.5 times its final value with tau = 2 us. E1 and the inner node go past
-# the rails further than any channel net and must be left out.
+# 1.5 times its final value with tau = 2 us. E1, a piece of E1 from an
+# extraction and the inner node go past the rails further than any channel
+# net and must be left out.
 HAND_NODES = (
     ("v(e1)",                  VDD / 2,  ((60e-6, VDD + 2.0),)),
+    ("v(e2)",                  VDD / 2,  ()),
     ("v(xdut.casp)",           2.5,      ((115e-6, VDD + 0.25),)),
     ("v(xdut.casn)",           0.8,      ((225e-6, -0.1),)),
+    ("v(xdut.e1__a_1_2t0)",    VDD / 2,  ((65e-6, VDD + 1.5),)),
     ("v(xdut.xhb.xn0#dbody)",  1.0,      ((170e-6, -1.0),)),
 )
 HAND = [(exponential(-CURRENT, 1e-6, delay=0.5e-6), 1.0,
@@ -189,6 +215,12 @@ TAIL_NODES = (
     ("v(xdut.casn)", 0.8, ((170e-6, -0.3),)),
 )
 
+# The current holds until 10 ns after the middle of the input's fall, steps
+# in 1 ns to a quarter, and is cut off 10 ns after the switch has opened.
+EDGE_STEP = ((0.0, 1.0), (10e-9, 1.0), (11e-9, 0.25), (40e-9, 0.25), (41e-9, 0.0))
+
+# Dips of 5 % at one point: the middle of the input's fall, which is the
+# point after the window's end, or the point 0.5 ns before the window's end.
 CASES = {
     "hand":         dict(shapes=HAND, nodes=HAND_NODES),
     "ramp":         dict(shapes=[(ramp(-CURRENT, 10e-6), 0.0, ramp(CURRENT, 20e-6), 0.0)]),
@@ -202,6 +234,12 @@ CASES = {
                          stop=435e-6),
     "never_falls":  dict(shapes=[(ramp(-CURRENT, 10e-6), 0.0, ramp(CURRENT, 20e-6), 0.0)],
                          anodic_falls=False),
+    "dip_after":    dict(shapes=[(ramp(-CURRENT, 10e-6), 0.0, ramp(CURRENT, 10e-6), 0.0)],
+                         dip=(0.0, 0.95)),
+    "dip_before":   dict(shapes=[(ramp(-CURRENT, 10e-6), 0.0, ramp(CURRENT, 10e-6), 0.0)],
+                         dip=(-EDGE, 0.95)),
+    "edge_step":    dict(shapes=[(ramp(-CURRENT, 1e-6), 0.0, ramp(CURRENT, 1e-6), 0.0)],
+                         turn_off=EDGE_STEP),
 }
 
 
@@ -246,7 +284,8 @@ def main():
     files = {}
     for name, settings in CASES.items():
         columns = pulse_file(settings["shapes"], settings.get("nodes", ()), settings.get("stop", 240e-6),
-                             settings.get("anodic_falls", True))
+                             settings.get("anodic_falls", True), settings.get("turn_off", TURN_OFF),
+                             settings.get("dip"))
         files[name] = columns
 
     output = {}

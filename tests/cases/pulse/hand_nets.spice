@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* hand_nets.spice    flat channel whose every node hand.txt holds
+* ----------------------------------------------------------------------------
+
+.subckt stim_channel VDD VSS ANODIC CATHODIC E1 E2
+RA ANODIC SA 1k
+RC CATHODIC SC 1k
+RP VDD CASP 1k
+RN VSS CASN 1k
+RE E1 E1__a_1_2t0 1
+.ends
