@@ -60,6 +60,13 @@ build/channel/stim_channel_rc.spice: build/channel.done build/channel/extract.to
 	signoff extract build/channel/extract.toml >build/channel/extract.log 2>&1 || { tail -20 build/channel/extract.log; exit 1; }
 	python3 channel/fingers.py build/extracted/stim_channel.spice $@
 
+# The merged extraction named for signoff sim, for design runs on the
+# extracted channel outside CI
+build/channel/extracted.toml: build/channel/extract.toml
+	sed -e '0,/^name *= *"stim_channel"/s//name    = "stim_channel_extracted"/' build/channel/extract.toml >$@
+	printf 'extracted  = "build/channel/stim_channel_rc.spice"\n' >>$@
+	grep -q '^name    = "stim_channel_extracted"' $@
+
 # DRC, LVS with pins and sizes, and extraction of the drawn channel, in
 # every CI run while the channel's rows still hold the schematic
 channel-check: build/channel/extract.toml
