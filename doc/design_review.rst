@@ -201,3 +201,50 @@ Each survivor is now a planted case of the project's own check that must catch i
      - One of the eight mirror units of B3 left out of the DAC array's centroid as a dummy, with the schematic's B3 at 14 um. LVS passes, so only the rows can catch it.
      - The fault entries in ``signoff/primitives.toml`` (row dac_ratio) and ``signoff/stim_channel.toml`` (row dnl).
      - Caught. dac_ratio reads 0.998 LSB at ff_cold_high against 0.05, and dnl reads 0.998 LSB at ff_cold_high against 0.5, on the schematic (the linearity note, section 9).
+
+5 Review of the layout and extraction revision
+----------------------------------------------
+
+The first drawn channel was simulated on its extraction at ff_cold_high and tt, and a reviewer then worked cases through the revised plan with the kit's models on the extracted channel.
+Table 5 gives its five findings, numbered as in the design review, with the test or run that covers each, or the work that will.
+
+.. list-table:: Table 5. Cases of the review of the layout and extraction revision
+   :header-rows: 1
+   :widths: 4 22 11 25 20 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - 16
+     - Full scale into 1 kOhm at ff_cold_high with EN falling in mid-phase (1 ns edge). The schematic's keep-alive stacks fell 0.52 V below VSS, and on the extraction ENB fell 0.92 V below VSS through 122 fF from EN. The pulse bench never let EN fall, and on the extraction it read 31 of its 121 probes.
+     - Blocks rail_excursion.
+     - A fifth pulse case with EN falling in the middle of a cathodic and of an anodic phase, counted in excursion_v. Every piece of an extracted net is read. Lines that switch in opposite directions at one edge are kept apart.
+     - The pulse bench takes its probes from the netlist it runs on and fails on a probed node missing from its raw file (tests/pulse.test). The fifth case and the mends of the circuit and the layout are still to come.
+     - Probes built: 140 on the schematic and 2,678 on the merged extraction, every node read. The EN-falling case is not built, so rail_excursion stays pending.
+   * - 17
+     - A reduction of the extracted network that kept only each capacitor's total could move the two EN to ENB capacitors to VSS, and ENB's 0.92 V excursion then read 0 V.
+     - Risk to rail_excursion, settling and ripple.
+     - Capacitors merge only within a net, a capacitor between two nets keeps its value between the same two nets, and the reduced netlist is compared once with the unreduced one on every pulse figure.
+     - The reduction's tests and that comparison, still to come.
+     - Not built. The benches run on the merged netlist of channel/fingers.py, which merges fingers and keeps every resistor and capacitor.
+   * - 18
+     - By the plan's own figures the extracted rows cost about 103 core-minutes at tt, a 50 ns deck ran 4.0 times slower at ff_cold_high, and the named cuts saved about 18 against 52 budgeted.
+     - Blocks holding the rows to the extraction within 60 minutes.
+     - The levers of the budget in their order: no retries, the reduction, a three-transient search for a Monte Carlo sample, and the tests under 5 minutes on 2 cores, each with its measured saving.
+     - The bench times and retries that CI prints, still to come for the extraction.
+     - Not built. CI prints each bench's time on the schematic.
+   * - 19
+     - The 16-unit trim group drawn at 24 units gives trim_down 14.3 % and trim_up 8.9 %, so both reach rows pass, while a needed correction of +1.4 % to +2.9 % keeps more than 2 % of mismatch in about 2 to 10 of 40 samples.
+     - Risk to the coverage of mismatch_mc.
+     - trim_unit_missized stays on mismatch_mc.
+     - The fault trim_unit_missized in ``signoff/stim_channel.toml``.
+     - Caught on the schematic in all 40 samples, 7.23 % to 12.24 %. Its patch changes the schematic only; once the rows hold the extraction it must change the drawn trim unit too.
+   * - 20
+     - A search visits a few trim codes, linearity printed only its worst DNL and INL, and the pulse cases stopped before the shorting interval, so no run held the data of the datasheet's plots.
+     - Risk with no row.
+     - Each plot names its bench and file: every code's current from linearity, the standard pulse from states, and a 32-code trim sweep at tt outside CI. The plot script fails when one is missing.
+     - The datasheet's plot script, still to come.
+     - Not built (aalvo:view:datasheet on the pending list).
