@@ -130,7 +130,7 @@ Every transient of that run stopped with "Timestep too small" at its first one t
 The step at the end of the window is a glitch of the electrode current as the phase input falls.
 At full scale into 1 kOhm the current drops by about 4 uA within 1.5 ns of the input edge and recovers within another nanosecond, while E2, held at VSS through HG, rises by 11 mV and E1 follows it.
 That is about 4 fC, the charge that 1 fF would couple from a 3.6 V edge, and the window of the ripple and settling measures ends at the middle of that edge, so the glitch falls inside it.
-The window now ends before the input starts to fall, and the charge from there until the phase switch opens is printed as edge_charge_fc (output stage note, section 5); the extraction has not been run with it.
+The window now ends before the input starts to fall, and the charge from there until the phase switch opens is printed as edge_charge_fc (output stage note, section 5). Section 5 gives the pulse bench on the extraction with that window.
 Labelling the supply and electrode pins beside the H-bridge did not move it: the same run with that change alone gave settling 100 us, ripple 18.2 % and rail_excursion 0.504 V at ff_cold_high, and took 34.5 minutes with its retries.
 Separating STEER_A and STEER_C cut their coupling from 72 fF to 9.2 fF in the extraction of commit 4874c20, which has not been simulated yet.
 
@@ -199,13 +199,93 @@ hbridge_gate grew from 1,666 um2 to 1,728 um2, the other cells kept their areas,
 The fault output_guard_removed draws the H-bridge and shorting switches without rings.
 In a copy of the project with its patch applied, the check failed all 57 electrode fingers.
 
-5 Open work
+5 Pulse bench on the extraction
+-------------------------------
+
+The pulse bench was run on the merged extraction at tt and ff_cold_high on commit fa33b82, with ``signoff sim build/channel/extracted.toml pulse --corner tt`` and the same command at ff_cold_high through a copy of that configuration under another name, so that both ran at once.
+``make build/channel/extracted.toml`` writes the configuration, which names the layout, resistance and capacitance, and the merged netlist.
+The bench took its 2,678 probes from that netlist, every node of the channel including each piece of an extracted net, and no probed node was missing from a raw file.
+The window of settle_us and ripple_pct ends at the last time point before the phase input starts to fall, and edge_charge_fc is the whole electrode charge from there until SA or SC has opened.
+
+Table 5 gives the worst figure of each case over both phases, with the node of the largest excursion.
+
+.. list-table:: Table 5. Pulse bench on the merged extraction, commit fa33b82
+   :header-rows: 1
+   :widths: 16 12 12 12 14 34
+
+   * - Case and corner
+     - settle_us
+     - ripple_pct
+     - excursion_v
+     - edge_charge_fc (cathodic, anodic)
+     - Largest excursion at
+   * - fullscale_1k, tt
+     - 0.580
+     - 0.0114
+     - 0.242
+     - 98.1, 1293.9
+     - a piece of HG
+   * - code8_25k, tt
+     - 0.544
+     - 0.0000123
+     - 0.231
+     - -129.7, 686.6
+     - a piece of HG
+   * - code1_1k, tt
+     - none
+     - 0.00386
+     - 0.246
+     - 25.9, 72.5
+     - a piece of HG
+   * - fullscale_25k, tt
+     - none
+     - none
+     - 1.582 (apart)
+     - -274.1, 1333.6
+     - CASN
+   * - fullscale_1k, ff_cold_high
+     - 0.522
+     - 0.0373
+     - 0.252
+     - 117.1, 945.9
+     - a piece of SRC
+   * - code8_25k, ff_cold_high
+     - 0.435
+     - 0.0000626
+     - 0.287
+     - -100.9, 504.1
+     - a piece of SRC
+   * - code1_1k, ff_cold_high
+     - none
+     - 0.00812
+     - 0.266
+     - 34.2, 35.0
+     - a piece of SRC
+   * - fullscale_25k, ff_cold_high
+     - none
+     - none
+     - 0.304 (apart)
+     - -195.2, 949.5
+     - XHB_CT1
+
+With the new window, settling and ripple meet their rows at both corners on the extraction: 0.580 us and 0.0114 % at tt, 0.522 us and 0.0373 % at ff_cold_high.
+The old window, which ended at the middle of the input's edge, gave 100 us and 18.2 % at ff_cold_high on the extraction of commit 3389f7b.
+The largest in-compliance excursion is 0.287 V at ff_cold_high, on a piece of SRC, inside the 0.3 V of rail_excursion, but the case with EN falling in mid-phase is not built yet, so that row stays pending.
+A negative edge charge is charge that flowed back through E1 after the cathodic input fell, which happens into 25 kOhm at both corners.
+
+Transients still stop on the extraction.
+At tt, code8_25k ran through only at 0.2 times its step, after four retries.
+At ff_cold_high, fullscale_1k needed three retries, code8_25k four, and code1_1k and fullscale_25k one each.
+The tt run took 17.5 minutes of one core and the ff_cold_high run 24.9 minutes.
+Every probe is saved, so the raw files reach 1.2 GB for code8_25k at 0.2 times the step.
+
+6 Open work
 -----------
 
 The rows go onto the extraction in CI once the following are mended:
 
-- the excursion of STEER_A and STEER_C, whose coupling commit 4874c20 cut and whose pulse run is still to come;
-- the glitch of the electrode current at the falling phase input, whose coupling path into E1 and E2 is still to be found;
+- the case of the pulse bench with EN falling in mid-phase, and the excursions that it shows;
+- the coupling of the phase inputs into the electrode at every phase end;
 - the transients that stop on the extraction, whose stuck nodes are the amplifiers' zero networks;
 - CI's time, for which the extracted benches must cost half of what they did.
 

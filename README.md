@@ -46,14 +46,14 @@ cells/build.tcl draws every signed-off cell, and cells/*.spice holds their hand-
 
 ## 3 Channel
 
-channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer, the parking switches park_source and park_sink, the bias, the two conveyor amplifiers amp_source and amp_sink with their MIM compensation, and the control logic with its delay chains, cells/control.spice, built from the logic gate cells. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. channel/layout.tcl draws the channel cell stim_channel from the signed-off cells with aalvo::block, wired from this schematic, and `make layout` builds it after the cells. `make netlist` extracts it with resistance and capacitance and merges each device's fingers with channel/fingers.py into build/channel/stim_channel_rc.spice. The layout passes DRC, LVS and extraction, but signoff/stim_channel.toml does not name it yet, because the benches on its extraction take about twice CI's time and four rows miss on it (doc/channel_layout.rst). `signoff run signoff/stim_channel.toml` therefore holds every row of the specification to the schematic, and each row stays on the pending list. `make rings` runs checks/guard_rings.py on the drawn channel: every device with diffusion on E1 or E2 must lie in a closed double guard ring of its type's order, and every output mirror and cascode device in a closed single ring, each ring contacted on all sides and tied to its rail by metal (doc/channel_layout.rst, section 4).
+channel/stim_channel.spice is the channel's hand-written schematic. It instantiates the signed-off cells' schematics from cells/, among them the steering switches switch_steer, the parking switches park_source and park_sink, the bias, the two conveyor amplifiers amp_source and amp_sink with their MIM compensation, and the control logic with its delay chains, cells/control.spice, built from the logic gate cells. Every device in it is an sg13_hv_nmos or sg13_hv_pmos of a size that the generators draw, or a cap_cmim of 10 um plates. channel/layout.tcl draws the channel cell stim_channel from the signed-off cells with aalvo::block, wired from this schematic, and `make layout` builds it after the cells. `make netlist` extracts it with resistance and capacitance and merges each device's fingers with channel/fingers.py into build/channel/stim_channel_rc.spice. `make channel-check` runs DRC, LVS and extraction of the drawn channel in every CI run with `signoff run build/channel/extract.toml --only drc,lvs,pex`, and the layout passes them, but signoff/stim_channel.toml does not name it yet, because the benches on its extraction take about twice CI's time and four rows miss on it (doc/channel_layout.rst). `signoff run signoff/stim_channel.toml` therefore holds every row of the specification to the schematic, and each row stays on the pending list. `make rings` runs checks/guard_rings.py on the drawn channel: every device with diffusion on E1 or E2 must lie in a closed double guard ring of its type's order, and every output mirror and cascode device in a closed single ring, each ring contacted on all sides and tied to its rail by metal (doc/channel_layout.rst, section 4).
 
 The benches in benches/ print the figures that the rows name. Every channel bench includes benches/hookup.spice, which instantiates the channel with its supply, reference, codes, trims and electrode and sets the edge timing, and most include benches/pulse_train.spice, the standard pulse. They start from the idle channel's operating point with SHORT high.
 
 | Bench | Runs as | Rows |
 |---|---|---|
 | fullscale, compliance, supply, states | `python3 benches/transient.py BENCH.sp`, which runs a deck again at 0.7, 0.45, 0.3 and 0.2 times its steps when a transient stops with "Timestep too small" | fullscale, compliance, supply, switch states |
-| pulse | `python3 benches/pulse.py`, four transients at a 50 ns step measured from their raw files | settling, ripple, rail_excursion |
+| pulse | `python3 benches/pulse.py`, four transients at a 50 ns step measured from their raw files, probing every node of the netlist it runs on and failing when a probed node is missing | settling, ripple, rail_excursion |
 | linearity | two transients, one for each polarity, that step through every code, run through benches/transient.py, and benches/linearity.py | dnl, inl |
 | calibrate | `tclsh calibrate/calibrate.tcl`, the calibration routine | mismatch, trim reach |
 
