@@ -19,12 +19,17 @@ import transient      # noqa: E402
 # every corner. Full scale into 25 kOhm is not at ss_hot_low, so its
 # excursion is printed apart and gates nothing. Each run stops 1 us after
 # its last anodic phase, which takes in the handover that ends the phase;
-# the shorting interval after it carries no figure.
+# the shorting interval after it carries no figure. In en_fall_1k EN falls
+# in the middle of the cathodic phase, rises in the gap and falls in the
+# middle of the anodic phase; its phases end with EN, so only its
+# excursion is measured.
 CASES = {
     "fullscale_1k":  {"code": 15, "load": "1k",  "stop": "541u", "settle": True,  "ripple": True,  "compliant": True},
     "code8_25k":     {"code": 8,  "load": "25k", "stop": "541u", "settle": True,  "ripple": True,  "compliant": True},
     "code1_1k":      {"code": 1,  "load": "1k",  "stop": "221u", "settle": False, "ripple": True,  "compliant": True},
     "fullscale_25k": {"code": 15, "load": "25k", "stop": "221u", "settle": False, "ripple": False, "compliant": False},
+    "en_fall_1k":    {"code": 15, "load": "1k",  "stop": "221u", "settle": False, "ripple": False, "compliant": True,
+                      "phases": False, "params": {"en_cut": "60u", "en_back": "115u", "en_cut2": "170u"}},
 }
 DECK = "benches/pulse.sp"
 
@@ -311,6 +316,11 @@ def measure_case(folder, case, probes=None):
 
     figures = {}
     rules = CASES[case]
+    if not rules.get("phases", True):
+        phases = {}
+        falls = [moment for moment, rising in crossings(time, vector(vectors, "v(en)", path), level) if not rising]
+        if len(falls) != 2:
+            raise RawError(f"{path}: EN falls {len(falls)} times, 2 expected")
     for phase, (start, fall) in phases.items():
         # The window ends before the phase input starts to fall, so that its
         # edge coupling into E1 counts as edge charge and not as ripple.
@@ -340,6 +350,7 @@ def run_case(folder, case, circuit, stop=None):
     control = (f".control\nset num_threads = 1\nset filetype = binary\n"
                f"tran 50n {stop or rules['stop']} 0 50n\nwrite pulse_{case}.raw\n.endc\n.end\n")
     settings = f".param code = {rules['code']}\n.param load = {rules['load']}\n"
+    settings += "".join(f".param {name} = {value}\n" for name, value in rules.get("params", {}).items())
     for note in transient.run(circuit + settings + control, folder, f"pulse_{case}")[1]:
         print(f"pulse.py: {note}")
 

@@ -196,12 +196,14 @@ if {[catch {
     # Bias
     # ------------------------------------------------------------------------
 
-    # Both PMOS of 1/2 share a cell, as do the seven long NMOS.
+    # Both PMOS of 1/2 share a cell, as do the seven long NMOS and the four
+    # switches that hold the keep-alive stacks' inner nodes while EN is low.
     aalvo::device bias_goff  -type nmos -width 0.6 -length 0.45 -fingers 1
     aalvo::device bias_pboff -type pmos -width 1.2 -length 0.4  -fingers 1
     aalvo::device bias_pbn   -type nmos -width 1   -length 8    -fingers 1
     aalvo::device bias_pmos  -type pmos -width 1   -length 2    -fingers 1
     aalvo::device bias_long  -type nmos -width 0.3 -length 10   -fingers 1
+    aalvo::device bias_park  -type nmos -width 0.3 -length 0.45 -fingers 1
     aalvo::assembly bias -instances {
         goff   bias_goff
         pboff  bias_pboff
@@ -215,26 +217,33 @@ if {[catch {
         keepn  bias_long
         keepm  bias_long
         keepo  bias_long
+        parkp  bias_park
+        parkq  bias_park
+        parkm  bias_park
+        parko  bias_park
     } -nets {
         VSS  {{goff S down} {goff VSS down bottom} {pbn S down} {pbn VSS down bottom}
               {casd S down} {casd VSS down bottom} {keepp VSS down bottom}
               {keepq VSS down bottom} {keepr S down} {keepr VSS down bottom}
               {keepn VSS down bottom} {keepm VSS down bottom} {keepo S down}
-              {keepo VSS down bottom}}
+              {keepo VSS down bottom} {parkp S down} {parkp VSS down bottom}
+              {parkq S down} {parkq VSS down bottom} {parkm S down}
+              {parkm VSS down bottom} {parko S down} {parko VSS down bottom}}
         VDD  {{pboff S down} {pboff VDD down bottom} {pbd S down} {pbd VDD down bottom}
               {casp S down} {casp VDD down bottom}}
         G    {{goff D up} {pbn G up top} {keepp G up top} {keepq G up top}
               {keepr G up top} {keepn G up top} {keepm G up top} {keepo G up top}}
-        ENB  {{goff G up top}}
+        ENB  {{goff G up top} {parkp G up top} {parkq G up top} {parkm G up top}
+              {parko G up top}}
         EN   {{pboff G up top}}
         PB   {{pboff D up} {pbn D up} {pbd D up} {pbd G up top} {casp G up top}}
         CASD {{casp D up} {casd D up} {casd G up top}}
         XP   {{keepp D up}}
-        KP1  {{keepp S up} {keepq D up}}
-        KP2  {{keepq S up} {keepr D up}}
+        KP1  {{keepp S up} {keepq D up} {parkp D up}}
+        KP2  {{keepq S up} {keepr D up} {parkq D up}}
         PIN  {{keepn D up}}
-        KN1  {{keepn S up} {keepm D up}}
-        KN2  {{keepm S up} {keepo D up}}
+        KN1  {{keepn S up} {keepm D up} {parkm D up}}
+        KN2  {{keepm S up} {keepo D up} {parko D up}}
     } -pins {VDD VSS G ENB EN PB CASD XP PIN}
 
     # ------------------------------------------------------------------------

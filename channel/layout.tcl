@@ -27,7 +27,9 @@ if {[catch {
     # first, then VSS, the amplifier outputs and the output path, then VDD,
     # so that the logic nets meet in the middle behind two supply shields.
     # STEER_A and STEER_C switch against each other at every phase edge,
-    # so the quiet code and trim lines run between them.
+    # so the quiet code and trim lines run between them. ENB runs among
+    # those quiet lines too, away from EN: side by side the two coupled
+    # 122 fF and EN's fall pulled ENB 0.92 V below VSS.
     # The supply and electrode pins are labelled at the right, beside the
     # H-bridge, so that the logic's supply current does not flow through the
     # trunk between HG and the VSS pin.
@@ -44,8 +46,8 @@ if {[catch {
         -order {
             XP XMOP XN XMON PIN IDAC IREF CASD PB B0 B1 B2 B3 T0 T1 T2 T3 T4
             VSS CASP CASN SRC SNK E1 E2 VDD
-            STEER_A CODE0 CODE1 CODE2 CODE3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-            ANODIC CATHODIC SHORT SA SC SS HV HG PA PC ENB EN STEER_C
+            STEER_A CODE0 CODE1 CODE2 CODE3 ENB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+            ANODIC CATHODIC SHORT SA SC SS HV HG PA PC EN STEER_C
         } \
         -right {VDD VSS E1 E2} \
         -widths {

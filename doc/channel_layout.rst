@@ -279,12 +279,57 @@ At ff_cold_high, fullscale_1k needed three retries, code8_25k four, and code1_1k
 The tt run took 17.5 minutes of one core and the ff_cold_high run 24.9 minutes.
 Every probe is saved, so the raw files reach 1.2 GB for code8_25k at 0.2 times the step.
 
-6 Open work
+6 EN falling in mid-phase
+-------------------------
+
+The pulse bench's fifth case, en_fall_1k, runs full scale into 1 kOhm with EN falling with a 1 ns edge in the middle of the cathodic phase, rising in the gap and falling again in the middle of the anodic phase.
+Only its excursion is measured, and it counts in excursion_v.
+
+On the schematic at ff_cold_high the case first gave 0.526 V below VSS on the bias's keep-alive stacks (KP1, KP2, KN1 and KN2), 15 ns after each EN fall.
+G, the mirror gate that EN pulls to VSS, falls within nanoseconds, and the gate capacitance of the long stacked devices, which are then off, carries the inner nodes down with it.
+A weaker pull-down on G (0.3 um by 10 um) still left 0.249 V, so four switches of 0.3 um by 0.45 um now tie the inner nodes to VSS while ENB is high.
+They are off while the channel is enabled.
+On the extraction the trunks of EN and ENB ran side by side and coupled 122 fF, so ENB now runs among the quiet code and trim lines, which cut that coupling to 26 fF.
+The bias cell grew by the four switches, and the channel's bounding box from 83,554 um2 to 85,704 um2.
+
+Table 6 gives the case's excursion with both mends, from ``signoff sim signoff/stim_channel.toml pulse`` on the schematic and, at ff_cold_high on the merged extraction, from benches/pulse.py with the same header and netlist run by itself.
+
+.. list-table:: Table 6. Excursion of en_fall_1k with the bias switches and ENB moved
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Corner
+     - excursion_v (V)
+     - Node
+   * - tt, schematic
+     - 0.229
+     - a node of the control's phase decoder (xctl.xanc.nbc)
+   * - ss_hot_low, schematic
+     - 0.221
+     - xctl.xana.nbc
+   * - ff_cold_high, schematic
+     - 0.226
+     - xctl.idle_a
+   * - sf, schematic
+     - 0.234
+     - xctl.xanc.nbc
+   * - fs, schematic
+     - 0.224
+     - xctl.xanc.nbc
+   * - ff_cold_high, extraction
+     - 0.285
+     - STEER_C
+
+On the schematic the whole pulse bench then met rail_excursion at every corner, worst 0.240 V at ff_cold_high, with settling at most 0.580 us and ripple at most 0.0436 %.
+On the extraction the case ran through at its first step in 71 s of one core.
+The other four cases have not been run on the extraction since these mends.
+
+7 Open work
 -----------
 
 The rows go onto the extraction in CI once the following are mended:
 
-- the case of the pulse bench with EN falling in mid-phase, and the excursions that it shows;
+- the margin of rail_excursion on the extraction, where STEER_C reaches 0.285 V when EN falls and a piece of SRC 0.287 V in code8_25k, both at ff_cold_high;
 - the coupling of the phase inputs into the electrode at every phase end;
 - the transients that stop on the extraction, whose stuck nodes are the amplifiers' zero networks;
 - CI's time, for which the extracted benches must cost half of what they did.

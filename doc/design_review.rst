@@ -222,8 +222,8 @@ Table 5 gives its five findings, numbered as in the design review, with the test
      - Full scale into 1 kOhm at ff_cold_high with EN falling in mid-phase (1 ns edge). The schematic's keep-alive stacks fell 0.52 V below VSS, and on the extraction ENB fell 0.92 V below VSS through 122 fF from EN. The pulse bench never let EN fall, and on the extraction it read 31 of its 121 probes.
      - Blocks rail_excursion.
      - A fifth pulse case with EN falling in the middle of a cathodic and of an anodic phase, counted in excursion_v. Every piece of an extracted net is read. Lines that switch in opposite directions at one edge are kept apart.
-     - The pulse bench takes its probes from the netlist it runs on and fails on a probed node missing from its raw file (tests/pulse.test). The fifth case and the mends of the circuit and the layout are still to come.
-     - Probes built: 140 on the schematic and 2,678 on the merged extraction, every node read. The EN-falling case is not built, so rail_excursion stays pending.
+     - The pulse bench takes its probes from the netlist it runs on and fails on a probed node missing from its raw file (tests/pulse.test). Its fifth case, en_fall_1k, lets EN fall in the middle of a cathodic and of an anodic phase (tests/pulse.test, pulse-2.6 to 3.9).
+     - Run. The case gave 0.526 V below VSS on the keep-alive stacks on the schematic at ff_cold_high. Switches on ENB now hold the stacks' inner nodes at VSS, and ENB runs apart from EN, which cut their coupling from 122 fF to 26 fF. The case then gave at most 0.234 V on the schematic over the corners and 0.285 V on the extraction at ff_cold_high (the channel layout note, section 6). rail_excursion stays pending until the rows hold the extraction.
    * - 17
      - A reduction of the extracted network that kept only each capacitor's total could move the two EN to ENB capacitors to VSS, and ENB's 0.92 V excursion then read 0 V.
      - Risk to rail_excursion, settling and ripple.

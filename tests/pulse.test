@@ -250,9 +250,28 @@ test pulse-2.5 {fullscale_25k gives only currents, edge charges and excursion_ou
     fullscale_25k_anodic_current_ua fullscale_25k_anodic_edge_charge_fc fullscale_25k_excursion_v] \
     {0.25 0.3 7.8241 1}]
 
+# EN falls in mid-phase, so en_fall_1k gives its excursion alone. The
+# keep-alive node's 0.4 V below VSS is larger than CASP's 0.2 V above VDD,
+# and it counts in excursion_v because the case is in compliance.
+test pulse-2.6 {en_fall_1k gives only its excursion, counted in excursion_v} -body {
+    lassign [measure {en_fall_1k en_fall.txt}] status output
+    list $status [regexp -all -inline -line {^en_fall_1k_\w+} $output] \
+        [values $output {excursion_v}] \
+        [regexp -line {^en_fall_1k: largest excursion at v\(xdut\.xbias\.kn2\)$} $output]
+} -result {0 en_fall_1k_excursion_v 0.4 1}
+
+test pulse-2.7 {the larger excursion wins when it comes at the second EN fall} -body {
+    lassign [measure {en_fall_1k en_fall.txt fullscale_1k hand.txt}] status output
+    values $output {excursion_v}
+} -result 0.4
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
+
+test pulse-3.9 {an EN that falls once in en_fall_1k fails} -body {
+    failure {en_fall_1k en_fall_once.txt}
+} -result {1 0 {pulse.py: /*/pulse_en_fall_1k.raw: EN falls 1 times, 2 expected}} -match glob
 
 test pulse-3.0 {a missing raw file fails} -body {
     failure {fullscale_1k {}}

@@ -158,7 +158,15 @@ def phases(count):
     return found
 
 
-def pulse_file(shapes, nodes=(), stop=240e-6, anodic_falls=True, turn_off=TURN_OFF, dip=None):
+def enable(falls, rises):
+    """EN high, falling at each time of falls and rising at each of rises."""
+    points = [(0.0, VDD)]
+    for moment, level in sorted([(fall, 0.0) for fall in falls] + [(rise, VDD) for rise in rises]):
+        points += [(moment, VDD - level), (moment + EDGE, level)]
+    return points
+
+
+def pulse_file(shapes, nodes=(), stop=240e-6, anodic_falls=True, turn_off=TURN_OFF, dip=None, en=None):
     """Signals of a file from [(cathodic shape, %, anodic shape, %)] per pulse."""
     edges = phases(len(shapes))
     current_pulses = []
@@ -182,6 +190,9 @@ def pulse_file(shapes, nodes=(), stop=240e-6, anodic_falls=True, turn_off=TURN_O
         ("v(xdut.sa)",  "voltage", pwl(switch_a),       [moment for moment, _ in switch_a]),
         ("v(xdut.sc)",  "voltage", pwl(switch_c),       [moment for moment, _ in switch_c]),
     ]
+    if en is not None:
+        points = enable(*en)
+        signals.append(("v(en)", "voltage", pwl(points), [moment for moment, _ in points]))
     for name, base, peaks in nodes:
         points = spikes(base, peaks)
         signals.append((name, "voltage", pwl(points), [moment for moment, _ in points]))
@@ -219,6 +230,13 @@ TAIL_NODES = (
 # in 1 ns to a quarter, and is cut off 10 ns after the switch has opened.
 EDGE_STEP = ((0.0, 1.0), (10e-9, 1.0), (11e-9, 0.25), (40e-9, 0.25), (41e-9, 0.0))
 
+# EN falling in mid-phase: a keep-alive node kicked 0.4 V below VSS at the
+# first fall, and CASP 0.2 V above VDD at the second
+EN_NODES = (
+    ("v(xdut.xbias.kn2)", 0.05, ((60.01e-6, -0.4),)),
+    ("v(xdut.casp)",      2.5,  ((170.01e-6, VDD + 0.2),)),
+)
+
 # Dips of 5 % at one point: the middle of the input's fall, which is the
 # point after the window's end, or the point 0.5 ns before the window's end.
 CASES = {
@@ -240,6 +258,10 @@ CASES = {
                          dip=(-EDGE, 0.95)),
     "edge_step":    dict(shapes=[(ramp(-CURRENT, 1e-6), 0.0, ramp(CURRENT, 1e-6), 0.0)],
                          turn_off=EDGE_STEP),
+    "en_fall":      dict(shapes=[(ramp(-CURRENT, 1e-6), 0.0, ramp(CURRENT, 1e-6), 0.0)],
+                         nodes=EN_NODES, en=((60e-6, 170e-6), (115e-6,))),
+    "en_fall_once": dict(shapes=[(ramp(-CURRENT, 1e-6), 0.0, ramp(CURRENT, 1e-6), 0.0)],
+                         nodes=EN_NODES, en=((60e-6,), ())),
 }
 
 
@@ -285,7 +307,7 @@ def main():
     for name, settings in CASES.items():
         columns = pulse_file(settings["shapes"], settings.get("nodes", ()), settings.get("stop", 240e-6),
                              settings.get("anodic_falls", True), settings.get("turn_off", TURN_OFF),
-                             settings.get("dip"))
+                             settings.get("dip"), settings.get("en"))
         files[name] = columns
 
     output = {}
