@@ -18,12 +18,17 @@ XAB    ANODIC ANODIC_B VDD VSS gate_inverter
 XCB    CATHODIC CATHODIC_B VDD VSS gate_inverter
 
 * Each phase decode has the other phase's inverted input at the top of its
-* NMOS stack and its own input in the middle. In the other order the node
-* between them was cut off at the top while its own phase was off, and the
-* other phase's start, turning the middle device off, coupled it to 0.34 V
-* below VSS.
-XANA   CATHODIC_B ANODIC EN PHASE_A_B VDD VSS gate_nand3
-XANC   ANODIC_B CATHODIC EN PHASE_C_B VDD VSS gate_nand3
+* NMOS stack, EN in the middle and its own input at the bottom. With its own
+* input on top, the node below it was cut off while its own phase was off,
+* and the other phase's start, turning the middle device off, coupled it to
+* 0.34 V below VSS. With its own input in the middle, the node above it sat
+* at VDD less a threshold and the node below at VSS, so the phase start
+* shared their charge at once. On the extraction that step, 0.8 V within
+* 0.2 ns, stopped the full-scale and code-8 pulse transients at ff_cold_high
+* 0.3 ns into their first cathodic edge. At the bottom, both stack nodes sit
+* high and discharge with the output.
+XANA   CATHODIC_B EN ANODIC PHASE_A_B VDD VSS gate_nand3
+XANC   ANODIC_B EN CATHODIC PHASE_C_B VDD VSS gate_nand3
 
 * Phase starts, each held off while the other phase is busy
 XA0    PHASE_A_B BUSY_C A0 VDD VSS gate_nor2
