@@ -279,14 +279,355 @@ At ff_cold_high, fullscale_1k needed three retries, code8_25k four, and code1_1k
 The tt run took 17.5 minutes of one core and the ff_cold_high run 24.9 minutes.
 Every probe is saved, so the raw files reach 1.2 GB for code8_25k at 0.2 times the step.
 
-6 Open work
+6 Transient stops on the extraction
+-----------------------------------
+
+The stops of section 5 were traced on decks cut down from the bench runs: the pulse case fullscale_1k at ff_cold_high to 20 us with 50 ns steps and no probes (8 s), and the cathodic transient of the linearity bench at ff_cold_high to 16 us (15 s).
+Each stopped as in the full run, fullscale_1k 0.3 ns into the first cathodic edge (10.0003 us) and linearity 0.23 us after bit 0 turned off (15.23 us).
+
+6.1 The node in the log
+~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice names the first node of its node list that fails its convergence test.
+After the last cut of the time step every node of the solution is NaN (``set ngdebug`` prints it), so the named node is simply the first node of the netlist.
+The merged netlist starts with the MIM capacitor on xampk_zero__a_91630_550t1.
+With the three MIM lines moved to the end of the subcircuit, the same stop named xdut.trim4__label12xt0 instead.
+The MIM plate pieces and the resistors of 1e12 to 5e14 Ohm were ruled out on the same decks.
+Merging every resistor under 0.1 Ohm (245, the plate joints of 0.0196 Ohm among them) and removing every resistor over 1 MOhm (649, all in VSS and VDD, every node keeping a metal path) left both stops at the same times.
+Exact elimination of the nodes that hold no device terminal or port (series, parallel and star-mesh, up to eight neighbours in VDD and VSS, capacitors moved to the nearest kept node of their net) left the fullscale_1k stop where it was and moved the linearity stops to other code edges.
+No network reduction was therefore added.
+
+6.2 Causes
+~~~~~~~~~~
+
+Each stop follows a step in which a node with no DC path of its own moves by most of a volt, after which ngspice fails at every smaller step.
+Table 6 gives the variants of the cut-down decks that located the first cause.
+Added capacitors and shorted resistors were for diagnosis only.
+
+.. list-table:: Table 6. Variants of the fullscale_1k deck at ff_cold_high, on the netlist of commit 217161b
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Variant
+     - Result
+   * - merged netlist as built
+     - stop at 10.0003 us
+   * - every resistor under 0.1 Ohm merged, every resistor over 1 MOhm removed
+     - stop at 10.0003 us
+   * - interior nodes eliminated exactly
+     - stop at 10.0003 us
+   * - 2 fF from XCTL_XANC_NAB or XCTL_XANC_NBC to VSS
+     - runs through
+   * - 0.1 fF from XCTL_XANC_NAB to VSS
+     - stop at 10.0003 us
+   * - 2 fF from XCTL_XANA_NAB (the idle anodic decode) to VSS
+     - stop at 10.0003 us
+   * - XANC and XANA stacks in the order of commit 0a1f9e2
+     - runs through, and all 541 us of fullscale_1k and code8_25k
+
+The causes found are these:
+
+- First cathodic edge (fullscale_1k and code8_25k at ff_cold_high).
+  The cathodic decode XANC had CATHODIC in the middle of its NMOS stack, so NAB sat at VDD less a threshold and NBC at VSS while the phase was off.
+  As CATHODIC rose the two nodes shared their charge, and NAB fell 0.8 V within one accepted step of 0.2 ns.
+  In the extraction each stack node holds the shared diffusion of two fingers (0.114 um2 and 0.98 um a side), about half of what the schematic's devices are given (0.204 um2 and 1.88 um), so the same charge sharing is sharper there.
+- Bit 0 switched off (linearity at tt and ff_cold_high).
+  With its switch open, the DAC leg B0 is pulled down by its cascode alone, 2.7 V to 0.95 V in 0.25 us, and the transient stops once the step has grown to 0.13 us.
+  2 fF on B0 or on the unit's drain, or B0's four pieces merged, left the stop within 2 ns of where it was.
+- Cathodic phase end (code1_1k at ff_cold_high).
+  The stop is 8 ns after CATHODIC starts to fall, while the first delay stage of the cathodic chain (XC1, node MID) swings.
+
+A relative tolerance of 1e-4 in place of ngspice's 1e-3 ran both cut-down decks through, and the whole linearity bench at ff_cold_high in 80 s.
+The benches take their options from signoff/stim_channel.toml, which was not changed.
+
+6.3 Decode order
+~~~~~~~~~~~~~~~~
+
+Each phase decode now has the other phase's inverted input at the top of its stack, EN in the middle and its own input at the bottom (cells/control.spice, commit 0a1f9e2).
+Both stack nodes then sit high while the phase is off and discharge with the output when it starts.
+The order with the phase's own input on top is not used, because the other phase's start coupled the node below it to 0.34 V below VSS.
+The control cell is drawn from its schematic, so the layout followed with the same area (8,899 um2).
+``make channel-check`` passed DRC, LVS and extraction of the channel, and ``signoff run signoff/primitives.toml --only drawn,drc,lvs,pex,lef`` passed DRC, LVS and extraction of all 44 cells.
+The primitives' own benches were not run again, because none of them holds the control cell.
+tests/control_order.test checks the stack order, and the fault no_interlock of tests/states.test was rewritten for the new pins and still fails the state checks.
+
+6.4 Retries and times
+~~~~~~~~~~~~~~~~~~~~~
+
+Each bench was run alone at tt and ff_cold_high on the merged extraction before the change (commit 217161b) and after it (commit 0a1f9e2), with ``signoff sim CONFIG BENCH --corner CORNER --samples 0``.
+CONFIG is build/channel/extracted.toml under another name, with the merged netlist copied aside so that the next build could not change it.
+The runs shared the machine with other work, up to three ngspice processes of this work at once, so the times are wall-clock minutes on a loaded machine.
+Table 7 gives the retries and times, a failed run counting its four retries.
+
+.. list-table:: Table 7. Retries and wall-clock times of the benches on the merged extraction
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - Bench
+     - Corner
+     - Retries before
+     - Retries after
+     - Minutes before
+     - Minutes after
+   * - fullscale
+     - tt
+     - 0
+     - 0
+     - 0.6
+     - 0.6
+   * - fullscale
+     - ff_cold_high
+     - 0
+     - 0
+     - 0.7
+     - 0.7
+   * - linearity
+     - tt
+     - 4, failed
+     - 4
+     - 2.4
+     - 3.4
+   * - linearity
+     - ff_cold_high
+     - 4, failed
+     - 4, failed
+     - 2.0
+     - 3.0
+   * - compliance
+     - tt
+     - 1
+     - 0
+     - 3.9
+     - 2.4
+   * - compliance
+     - ff_cold_high
+     - 2
+     - 1
+     - 6.0
+     - 4.3
+   * - supply
+     - tt
+     - 0
+     - 0
+     - 0.9
+     - 0.8
+   * - supply
+     - ff_cold_high
+     - 0
+     - 0
+     - 0.8
+     - 0.7
+   * - calibrate
+     - tt
+     - 0
+     - 8
+     - 0.9
+     - 4.0
+   * - calibrate
+     - ff_cold_high
+     - 11
+     - 8
+     - 5.8
+     - 4.3
+   * - pulse
+     - tt
+     - 0
+     - 0
+     - 6.9
+     - 6.5
+   * - pulse
+     - ff_cold_high
+     - 9
+     - 4
+     - 15.4
+     - 12.9
+   * - states
+     - tt
+     - 0
+     - 1
+     - 1.8
+     - 4.0
+   * - states
+     - ff_cold_high
+     - 0
+     - 1
+     - 2.0
+     - 2.8
+
+Over all fourteen runs the retries stayed at 31 and the time at 50 minutes, with two failed runs before and one after, so the change moved stops more than it removed them.
+After the change fullscale_1k, code8_25k and fullscale_25k ran through at the full step at ff_cold_high, where they had needed three, two and one retries.
+The four retries left in the pulse bench at ff_cold_high are code1_1k's (three before), whose first stop is at its cathodic phase end.
+Linearity stops at bit 0 at both corners.
+At tt it ran through after the change at 0.2 times its step, and at ff_cold_high it failed at every step both times.
+The run of section 5 on commit fa33b82 needed four retries for code8_25k at tt, where this one needed none, so the counts at a corner move between builds of the same layout.
+The other benches moved both ways: compliance lost two of its three retries, while states gained one at each corner and calibrate went from 11 to 8 at ff_cold_high and from none to 8 at tt.
+Every calibrate retry stopped on the trapezoidal rule, on which calibrate/calibrate.tcl starts each pulse, and every run of those three benches gave its figures.
+
+6.5 Figures
+~~~~~~~~~~~
+
+Table 8 gives every figure that the pulse bench printed at ff_cold_high in the runs of Table 7.
+Before the change fullscale_1k ran at 0.3 times the step and code8_25k at 0.45, and after it both ran at the full step, so part of each difference comes from the step.
+
+.. list-table:: Table 8. Pulse bench at ff_cold_high before and after the decode order
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Before
+     - After
+     - Difference
+   * - fullscale_1k_cathodic_settle_us
+     - 0.522295
+     - 0.517406
+     - -0.00489
+   * - fullscale_1k_cathodic_ripple_pct
+     - 0.037252
+     - 0.037252
+     - +0
+   * - fullscale_1k_cathodic_current_ua
+     - -97.1429
+     - -97.1429
+     - +0
+   * - fullscale_1k_cathodic_edge_charge_fc
+     - 116.594
+     - 115.187
+     - -1.41
+   * - fullscale_1k_anodic_settle_us
+     - 0.443446
+     - 0.447795
+     - +0.00435
+   * - fullscale_1k_anodic_ripple_pct
+     - 0.000827049
+     - 0.000825847
+     - -1.2e-06
+   * - fullscale_1k_anodic_current_ua
+     - 95.9904
+     - 95.9904
+     - +0
+   * - fullscale_1k_anodic_edge_charge_fc
+     - 948.624
+     - 948.785
+     - +0.161
+   * - fullscale_1k_excursion_v
+     - 0.245876
+     - 0.246485
+     - +0.000609
+   * - code8_25k_cathodic_settle_us
+     - 0.431929
+     - 0.434361
+     - +0.00243
+   * - code8_25k_cathodic_ripple_pct
+     - 6.26155e-05
+     - 6.2631e-05
+     - +1.55e-08
+   * - code8_25k_cathodic_current_ua
+     - -51.9322
+     - -51.9322
+     - +0
+   * - code8_25k_cathodic_edge_charge_fc
+     - -101.003
+     - -101.825
+     - -0.822
+   * - code8_25k_anodic_settle_us
+     - 0.492659
+     - 0.437369
+     - -0.0553
+   * - code8_25k_anodic_ripple_pct
+     - 1.97788e-05
+     - 1.98461e-05
+     - +6.73e-08
+   * - code8_25k_anodic_current_ua
+     - 51.379
+     - 51.379
+     - +0
+   * - code8_25k_anodic_edge_charge_fc
+     - 504.515
+     - 505.264
+     - +0.749
+   * - code8_25k_excursion_v
+     - 0.279594
+     - 0.281348
+     - +0.00175
+   * - code1_1k_cathodic_ripple_pct
+     - 0.00811887
+     - 0.00812018
+     - +1.31e-06
+   * - code1_1k_cathodic_current_ua
+     - -6.79822
+     - -6.79822
+     - +0
+   * - code1_1k_cathodic_edge_charge_fc
+     - 33.6913
+     - 33.6623
+     - -0.029
+   * - code1_1k_anodic_ripple_pct
+     - 0.000319603
+     - 0.000319318
+     - -2.85e-07
+   * - code1_1k_anodic_current_ua
+     - 6.64867
+     - 6.64867
+     - +0
+   * - code1_1k_anodic_edge_charge_fc
+     - 35.0144
+     - 35.2503
+     - +0.236
+   * - code1_1k_excursion_v
+     - 0.25922
+     - 0.260592
+     - +0.00137
+   * - fullscale_25k_cathodic_current_ua
+     - -96.9637
+     - -96.9637
+     - +0
+   * - fullscale_25k_cathodic_edge_charge_fc
+     - -195.315
+     - -196.816
+     - -1.5
+   * - fullscale_25k_anodic_current_ua
+     - 95.988
+     - 95.988
+     - +0
+   * - fullscale_25k_anodic_edge_charge_fc
+     - 950.087
+     - 951.605
+     - +1.52
+   * - fullscale_25k_excursion_v
+     - 0.304958
+     - 0.304296
+     - -0.000662
+   * - settle_us
+     - 0.522295
+     - 0.517406
+     - -0.00489
+   * - ripple_pct
+     - 0.037252
+     - 0.037252
+     - +0
+   * - excursion_v
+     - 0.279594
+     - 0.281348
+     - +0.00175
+   * - excursion_out_v
+     - 0.304958
+     - 0.304296
+     - -0.000662
+   * - edge_charge_fc
+     - 950.087
+     - 951.605
+     - +1.52
+
+The fullscale bench gave the same currents before and after: source_ua 95.9857 and sink_ua 96.850 at tt (96.8502 and 96.8503), 95.991 and 97.1705 at ff_cold_high.
+
+7 Open work
 -----------
 
 The rows go onto the extraction in CI once the following are mended:
 
 - the case of the pulse bench with EN falling in mid-phase, and the excursions that it shows;
 - the coupling of the phase inputs into the electrode at every phase end;
-- the transients that stop on the extraction, whose stuck nodes are the amplifiers' zero networks;
+- the transients that stop on the extraction, at bit 0 of the linearity bench and at the cathodic phase end of code1_1k (section 6);
 - CI's time, for which the extracted benches must cost half of what they did.
 
 The fault trim_unit_missized patches the source mirror's schematic only.
