@@ -29,7 +29,7 @@ all: signoff
 
 layout: build/layout.done build/channel.done
 
-build/layout.done: cells/build.tcl $(LIBRARY) | build
+build/layout.done: cells/build.tcl $(LIBRARY) $(wildcard cells/*.spice) | build
 	rm -rf build/gds build/mag
 	$(MAGIC) cells/build.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	touch $@
