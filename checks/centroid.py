@@ -376,17 +376,21 @@ def parse(argv):
     return arguments
 
 
-def main(argv):
-    arguments = parse(argv)
+# A check's exit: its own status, or 2 for input it cannot judge or a crash
+def run_check(program, check, arguments):
     try:
         return check(arguments)
     except CheckError as error:
-        print(f"centroid.py: error: {error}", file=sys.stderr)
+        print(f"{program}: error: {error}", file=sys.stderr)
         return 2
     except Exception:
         traceback.print_exc()
-        print("centroid.py: error: the check crashed", file=sys.stderr)
+        print(f"{program}: error: the check crashed", file=sys.stderr)
         return 2
+
+
+def main(argv):
+    return run_check("centroid.py", check, parse(argv))
 
 
 if __name__ == "__main__":

@@ -4,11 +4,10 @@
 
 import argparse
 import sys
-import traceback
 
 import klayout.db as db
 
-from centroid import CheckError, choose_cell, read_layout
+from centroid import CheckError, choose_cell, read_layout, run_check
 
 
 # ----------------------------------------------------------------------------
@@ -131,7 +130,7 @@ def extract(layout, cell):
     circuit = l2n.netlist().circuit_by_name(cell.name)
     if circuit is None:
         raise CheckError(f"no circuit was extracted for cell '{cell.name}'")
-    return l2n, circuit, layers, drawn
+    return l2n, circuit, layers
 
 
 def labels_of(net):
@@ -320,7 +319,7 @@ def check(arguments):
     layout = read_layout(arguments.layout)
     cell = choose_cell(layout, arguments.cell)
     flatten(layout, cell)
-    l2n, circuit, layers, drawn = extract(layout, cell)
+    l2n, circuit, layers = extract(layout, cell)
     rails = {"ptap": arguments.vss, "ntap": arguments.vdd}
 
     devices = collect_devices(l2n, circuit)
@@ -379,16 +378,7 @@ def parse(argv):
 
 
 def main(argv):
-    arguments = parse(argv)
-    try:
-        return check(arguments)
-    except CheckError as error:
-        print(f"guard_rings.py: error: {error}", file=sys.stderr)
-        return 2
-    except Exception:
-        traceback.print_exc()
-        print("guard_rings.py: error: the check crashed", file=sys.stderr)
-        return 2
+    return run_check("guard_rings.py", check, parse(argv))
 
 
 if __name__ == "__main__":
