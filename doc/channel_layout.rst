@@ -323,6 +323,8 @@ Table 6 gives the case's excursion with both mends, from ``signoff sim signoff/s
 On the schematic the whole pulse bench then met rail_excursion at every corner, worst 0.240 V at ff_cold_high, with settling at most 0.580 us and ripple at most 0.0436 %.
 On the extraction the case ran through at its first step in 71 s of one core.
 The other four cases have not been run on the extraction since these mends.
+The decode order of section 7 came later, and in the 2-core clean-clone CI run of commit b020d42 the case gave at most 0.274 V on the schematic, at fs on the anodic decode's inner node (xctl.xana.nab), where EN now drives the middle of the stack.
+That is inside the 0.3 V of rail_excursion with less margin than before, and the case has not been run on the extraction with the new order.
 
 7 Transient stops on the extraction
 -----------------------------------
